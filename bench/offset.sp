@@ -1,0 +1,36 @@
+gs_stage input offset: zero input, one conversion after two reset periods
+.include ../circuit/gs_stage.sp
+
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref dc 1u
+
+vphi1 phi1s 0 pulse(0 {vdd} 25n 2n 2n 4.948u 10u)
+vphi2 phi2s 0 pulse(0 {vdd} 5.025u 2n 2n 4.948u 10u)
+rphi1 phi1s phi1 1k
+rphi2 phi2s phi2 1k
+
+vpd pds 0 0
+vcfrst cfrsts 0 pwl(0 {vdd} 20.025u {vdd} 20.027u 0)
+rpd pds pd 1k
+rcfrst cfrsts cfrst 1k
+
+vinp inps 0 {vdd/2}
+vinn inns 0 {vdd/2}
+rinp inps inp 1k
+rinn inns inn 1k
+
+xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gs_stage
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(phi1) v(phi2)
+tran 10n 30u
+set wr_vecnames
+set wr_singlescale
+option numdgt=9
+wrdata offset.dat v(outp) v(outn) v(phi1) v(phi2)
+.endc
+.end

@@ -1,0 +1,49 @@
+* gs_stage blocks held in the phase 2 state, with a probe at each ota output
+
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref dc 1u
+vpd pd 0 0
+
+* static phase 2
+vps ps 0 0
+vpsb psb 0 {vdd}
+vpa pa 0 {vdd}
+vpab pab 0 0
+vpr pr 0 0
+vprb prb 0 {vdd}
+vc1 c1 0 0
+vc1b c1b 0 {vdd}
+vc2 c2 0 {vdd}
+vc2b c2b 0 0
+
+vinp inps 0 {vdd/2}
+vinn inns 0 {vdd/2}
+rinp inps inp 1k
+rinn inns inn 1k
+
+xbias vdd 0 iref pd vbp vbpc vbn vbnc vctl0 vcmi vcmo gs_bias
+xsw vdd 0 inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb gs_switch
+xcaps botp botn topp topn outp outn gs_caps
+xota vdd 0 topn topp otap otan vctl vctl0 vbp vbpc vbn vbnc gs_ota
+xcmfb vdd 0 outp outn vctl vcmo vctl0 c1 c1b c2 c2b pd gs_cmfb
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+
+* tian probes: series source from the ota side, shunt current into the load side
+vxp outp otap dc 0 ac 0
+vxn outn otan dc 0 ac 0
+ixp 0 outp dc 0 ac 0
+ixn 0 outn dc 0 ac 0
+
+* the floating nodes of phase 2 are held at their phase 1 voltages by inductors,
+* whose impedance at 1 hz is far above that of any node they hold
+vhold_out hold_out 0 {vdd/2}
+vhold_in hold_in 0 {vdd/2}
+lhold_outp outp hold_out 1g
+lhold_outn outn hold_out 1g
+lhold_topp topp vcmi 1g
+lhold_topn topn vcmi 1g
+lhold_botp botp hold_in 1g
+lhold_botn botn hold_in 1g
+lhold_vctl vctl vctl0 1g

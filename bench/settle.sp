@@ -1,0 +1,61 @@
+gs_stage settling: 1 v differential step, the sixth phase 2 held for 20 us
+.include ../circuit/gs_stage.sp
+
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref dc 1u
+
+* five normal periods, then phase 2 held from 55 us to the end
+vphi1 phi1s 0 pwl(0 0 25n 0 27n {vdd} 4.975u {vdd} 4.977u 0
++ 10.025u 0 10.027u {vdd} 14.975u {vdd} 14.977u 0 20.025u 0 20.027u {vdd} 24.975u {vdd} 24.977u 0
++ 30.025u 0 30.027u {vdd} 34.975u {vdd} 34.977u 0 40.025u 0 40.027u {vdd} 44.975u {vdd} 44.977u 0
++ 50.025u 0 50.027u {vdd} 54.975u {vdd} 54.977u 0)
+vphi2 phi2s 0 pwl(0 0 5.025u 0 5.027u {vdd} 9.975u {vdd} 9.977u 0
++ 15.025u 0 15.027u {vdd} 19.975u {vdd} 19.977u 0 25.025u 0 25.027u {vdd} 29.975u {vdd} 29.977u 0
++ 35.025u 0 35.027u {vdd} 39.975u {vdd} 39.977u 0 45.025u 0 45.027u {vdd} 49.975u {vdd} 49.977u 0
++ 55.025u 0 55.027u {vdd})
+rphi1 phi1s phi1 1k
+rphi2 phi2s phi2 1k
+
+* awake from the start, feedback capacitors held in reset for three periods
+vpd pds 0 0
+vcfrst cfrsts 0 pwl(0 {vdd} 30.025u {vdd} 30.027u 0)
+rpd pds pd 1k
+rcfrst cfrsts cfrst 1k
+
+.param vcm={vdd/2}
+vinp inps 0 {vcm+0.125}
+vinn inns 0 {vcm-0.125}
+rinp inps inp 1k
+rinn inns inn 1k
+
+xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gs_stage
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+
+* branch current: a copy of each nmos cascode of gs_ota whose terminals follow the probed
+* nodes, because device currents do not survive extraction
+.param wcas=4 lcas=0.5 nfcas=1
+efoldp_d foldp_d 0 outp 0 1
+efoldp_g foldp_g 0 xdut.vbnc 0 1
+efoldp_s foldp_s 0 xdut.xota.foldp 0 1
+vfoldp foldp_d foldp_m 0
+xfoldp foldp_m foldp_g foldp_s 0 sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={nfcas}
++ ad={wcas*0.29} as={wcas*0.29} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+efoldn_d foldn_d 0 outn 0 1
+efoldn_g foldn_g 0 xdut.vbnc 0 1
+efoldn_s foldn_s 0 xdut.xota.foldn 0 1
+vfoldn foldn_d foldn_m 0
+xfoldn foldn_m foldn_g foldn_s 0 sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={nfcas}
++ ad={wcas*0.29} as={wcas*0.29} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)}
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn)
+tran 5n 75u
+set wr_vecnames
+set wr_singlescale
+option numdgt=9
+wrdata settle.dat v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn)
+.endc
+.end

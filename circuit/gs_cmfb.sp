@@ -1,0 +1,47 @@
+* gs_cmfb: two-capacitor switched common-mode feedback
+.subckt gs_cmfb vdd vss outp outn vctl vcmo vctl0 c1 c1b c2 c2b pd
+
+* sense capacitors, 0.1 pF
+* c1 is the mim bottom plate and faces the outputs, the top plate faces vctl
+xccp vctl outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xccn vctl outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* refresh capacitors, 0.4 pF
+xcrp refp2 refp1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcrn refn2 refn1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* phase 1 charge to vcmo and vctl0
+* 8/8 um keeps every gate under 10 kohm at ss 0.81 V
+xs1pan refp1 c1 vcmo vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs1pap refp1 c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs1pbn refp2 c1 vctl0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs1pbp refp2 c1b vctl0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs1nan refn1 c1 vcmo vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs1nap refn1 c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs1nbn refn2 c1 vctl0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs1nbp refn2 c1b vctl0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* phase 2 across the sense capacitors
+xs2pan refp1 c2 outp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2pap refp1 c2b outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2pbn refp2 c2 vctl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2pbp refp2 c2b vctl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2nan refn1 c2 outn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2nap refn1 c2b outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2nbn refn2 c2 vctl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xs2nbp refn2 c2b vctl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* power-down clamp of vctl to vdd
+* long and narrow because its off leakage charges vctl during conversion
+xpdi pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp vctl pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire-load estimates
+cw_refp1 refp1 vss 2f
+cw_refp2 refp2 vss 2f
+cw_refn1 refn1 vss 2f
+cw_refn2 refn2 vss 2f
+cw_pdb pdb vss 1f
+
+.ends gs_cmfb

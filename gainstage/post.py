@@ -1,0 +1,214 @@
+"""Figures of the benches, printed as `name = value` after each ngspice run.
+
+Usage: python3 -m gainstage.post BENCH, with SIGNOFF_DIR holding the run.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import conversion, noise, settling, spectrum, stability
+from .waveform import MeasurementError, average, crossing, crossings, read_ac_table, read_table, sample
+
+# conversions are read this long before phi2 falls, where the sar samples
+SAMPLE_LEAD = 20e-9
+
+# nominal capacitors of one half, for the kT/C part of the noise estimate
+CS = 2.0e-12
+CF = 0.5e-12
+STAGE_GAIN = CS / CF
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError("SIGNOFF_VDD is not set to a number") from error
+
+
+def conversions(t, data, vdd, after, count=None):
+    """Differential and common-mode outputs, and the sampled input, of each conversion after `after`."""
+    phi1_falls = crossings(t, data["v(phi1)"], vdd / 2, rising=False)
+    phi2_falls = crossings(t, data["v(phi2)"], vdd / 2, rising=False)
+    ends = phi2_falls[phi2_falls > after]
+    if count is not None:
+        if ends.size < count:
+            raise MeasurementError(f"{count} conversions wanted after {after * 1e6:.1f} us, {ends.size} found")
+        ends = ends[:count]
+    instants = ends - SAMPLE_LEAD
+    outp = sample(t, data["v(outp)"], instants)
+    outn = sample(t, data["v(outn)"], instants)
+
+    if ends.size == 0 or phi1_falls.size == 0 or phi1_falls[0] > ends[0]:
+        raise MeasurementError("no conversion with a sampling phase before it was found")
+    starts = np.array([phi1_falls[phi1_falls < end][-1] for end in ends])
+    vid = None
+    if "v(inps)" in data:
+        vid = sample(t, data["v(inps)"] - data["v(inns)"], starts)
+    residual = sample(t, data["v(outp)"] - data["v(outn)"], starts - SAMPLE_LEAD)
+    return outp - outn, (outp + outn) / 2, vid, residual
+
+
+def stage(directory):
+    vdd = supply()
+    names = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
+             "v(inps)", "v(inns)", "i(vdd)", "i(vdds)"]
+    data = read_table(directory / "stage.dat", names)
+    t = data["time"]
+
+    pd_falls = crossings(t, data["v(pd)"], vdd / 2, rising=False)
+    ready_rises = crossings(t, data["v(ready)"], vdd / 2, rising=True)
+    if pd_falls.size != 2 or ready_rises.size != 2:
+        raise MeasurementError(
+            f"two wake-ups expected, pd fell {pd_falls.size} and ready rose {ready_rises.size} times")
+
+    wake_us, wake_vod, wake_vocm = [], [], []
+    for number, (release, ready) in enumerate(zip(pd_falls, ready_rises), start=1):
+        if ready <= release:
+            raise MeasurementError(f"ready rose before pd fell in wake-up {number}")
+        vod, vocm, _, residual = conversions(t, data, vdd, ready, count=10)
+        vod_pct, vocm_mv = conversion.wake_errors(vod, vocm, first=0)
+        wake_us.append((ready - release) * 1e6)
+        wake_vod.append(vod_pct)
+        wake_vocm.append(vocm_mv)
+        emit(f"wake{number}_us", wake_us[-1])
+        emit(f"wake{number}_vod_pct", vod_pct)
+        emit(f"wake{number}_vocm_mv", vocm_mv)
+        if number == 1:
+            emit("vocm_half_mv", (vocm[5:10].mean() - vdd / 2) * 1e3)
+            emit("short_residual_mv", np.abs(residual[1:10]).max() * 1e3)
+            emit("vod_burst_v", vod[5:10].mean())
+    emit("wake_us", max(wake_us))
+    emit("wake_vod_pct", max(wake_vod))
+    emit("wake_vocm_mv", max(wake_vocm))
+
+    # gain from the last conversion at each dc level after the second burst
+    vod, _, vid, _ = conversions(t, data, vdd, ready_rises[1])
+    vod, vid = vod[10:], vid[10:]
+    levels, outputs = [], []
+    for k in range(1, vid.size):
+        last_of_level = k == vid.size - 1 or abs(vid[k + 1] - vid[k]) > 1e-4
+        if last_of_level and abs(vid[k] - vid[k - 1]) < 1e-4:
+            levels.append(vid[k])
+            outputs.append(vod[k])
+    if len(levels) < 3:
+        raise MeasurementError(f"{len(levels)} dc levels found for the gain, three or more expected")
+    emit("gain", conversion.gain(levels, outputs))
+
+    burst = (ready_rises[0] + 20e-6, ready_rises[0] + 100e-6)
+    idd = -(data["i(vdd)"] + data["i(vdds)"])
+    emit("idd_ua", average(t, idd, *burst) * 1e6)
+    emit("idd_macro_ua", average(t, -data["i(vdd)"], *burst) * 1e6)
+    emit("ipd_na", average(t, -data["i(vdd)"], 5e-6, pd_falls[0] - 5e-6) * 1e9)
+
+
+def settle(directory):
+    vdd = supply()
+    names = ["time", "v(outp)", "v(outn)", "v(phi2)", "i(vfoldp)", "i(vfoldn)"]
+    data = read_table(directory / "settle.dat", names)
+    t = data["time"]
+    vod = data["v(outp)"] - data["v(outn)"]
+
+    start = crossings(t, data["v(phi2)"], vdd / 2, rising=True)[-1]
+    emit("settle_us", settling.settling_time(t, vod, start, 1e-3) * 1e6)
+    emit("vod_final_v", vod[-1])
+
+    quiescent = sample(t, (data["i(vfoldp)"] + data["i(vfoldn)"]) / 2, start - 0.1e-6)[0]
+    if quiescent <= 0:
+        raise MeasurementError("the quiescent branch current is not positive")
+    during = t >= start
+    branch = np.minimum(data["i(vfoldp)"], data["i(vfoldn)"])[during]
+    k = int(np.argmin(branch))
+    emit("fold_min_pct", branch[k] / quiescent * 100)
+    emit("fold_min_us", (t[during][k] - start) * 1e6)
+    emit("fold_quiescent_ua", quiescent * 1e6)
+
+
+def loop(directory):
+    names = ["v(bp)", "v(bn)", "i(vxp)", "i(vxn)"]
+    runs = {name: read_ac_table(directory / f"loop_{name}.dat", names) for name in ("dm1", "dm2", "cm1", "cm2")}
+    frequency = runs["dm1"]["frequency"]
+
+    def half(run, sign):
+        return (run["v(bp)"] + sign * run["v(bn)"]) / 2, (run["i(vxp)"] + sign * run["i(vxn)"]) / 2
+
+    for mode, prefix, sign in (("diff", "dm", -1), ("cm", "cm", 1)):
+        v1, i1 = half(runs[f"{prefix}1"], sign)
+        v2, i2 = half(runs[f"{prefix}2"], sign)
+        gain = stability.tian_loop_gain(v1, i1, v2, i2)
+        margin, unity = stability.phase_margin_deg(frequency, gain)
+        emit(f"pm_{mode}_deg", margin)
+        emit(f"ugf_{mode}_khz", unity / 1e3)
+        emit(f"dc_loop_gain_{mode}_db", 20 * np.log10(abs(gain[0])))
+
+
+def thd(directory):
+    vdd = supply()
+    data = read_table(directory / "thd.dat", ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)"])
+    vod, _, _, _ = conversions(data["time"], data, vdd, 0.0)
+    if vod.size < 68:
+        raise MeasurementError(f"68 conversions expected, {vod.size} found")
+    record = vod[4:68]
+    emit("thd_db", spectrum.thd_db(record, cycles=3))
+    emit("vod_pp_v", np.ptp(record))
+
+
+def offset(directory):
+    vdd = supply()
+    data = read_table(directory / "offset.dat", ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)"])
+    vod, _, _, _ = conversions(data["time"], data, vdd, 0.0)
+    if vod.size != 3:
+        raise MeasurementError(f"three conversions expected (two in reset), {vod.size} found")
+    # referred to the input through the nominal capacitor ratio
+    emit("offset_mv", conversion.input_offset_mv(vod[-1], STAGE_GAIN))
+
+
+def noise_estimate(directory):
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError("SIGNOFF_TEMP is not set to a number") from error
+    data = read_table(directory / "noise.dat", ["frequency", "onoise_spectrum"])
+    # 1 a of ac current into each input: the capacitance is the susceptance over omega
+    drive = read_ac_table(directory / "cin.dat", ["v(cinp)"])
+    cin = float(np.imag(1 / drive["v(cinp)"][0]) / (2 * np.pi * drive["frequency"][0]))
+    if cin <= 0:
+        raise MeasurementError("the ota input capacitance is not positive")
+    ota = noise.integrated_rms(data["frequency"], data["onoise_spectrum"]) / STAGE_GAIN * 1e6
+    summing = noise.sampled_ktc_uv(temperature, CS + CF + cin, CS)
+    reset = noise.sampled_ktc_uv(temperature, CF, CS)
+    emit("noise_ota_uv", ota)
+    emit("noise_ktc_uv", np.hypot(summing, reset))
+    emit("cin_pf", cin * 1e12)
+    emit("noise_uv", np.sqrt(ota ** 2 + summing ** 2 + reset ** 2))
+
+
+BENCHES = {"stage": stage, "settle": settle, "loop": loop, "thd": thd, "offset": offset, "noise": noise_estimate}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m gainstage.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Path(directory))
+    except MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -17,7 +17,7 @@ vc1b c1b 0 {vdd}
 vc2 c2 0 {vdd}
 vc2b c2b 0 0
 
-vinp inps 0 {vdd/2}
+vinp inps 0 dc {vdd/2} ac 0
 vinn inns 0 {vdd/2}
 rinp inps inp 1k
 rinn inns inn 1k
@@ -37,13 +37,13 @@ ixp 0 outp dc 0 ac 0
 ixn 0 outn dc 0 ac 0
 
 * the floating nodes of phase 2 are held at their phase 1 voltages by inductors,
-* whose impedance at 1 hz is far above that of any node they hold
+* whose impedance from 10 hz up is far above that of the capacitors across them
 vhold_out hold_out 0 {vdd/2}
 vhold_in hold_in 0 {vdd/2}
-lhold_outp outp hold_out 1g
-lhold_outn outn hold_out 1g
-lhold_topp topp vcmi 1g
-lhold_topn topn vcmi 1g
-lhold_botp botp hold_in 1g
-lhold_botn botn hold_in 1g
-lhold_vctl vctl vctl0 1g
+lhold_outp outp hold_out 1t
+lhold_outn outn hold_out 1t
+lhold_topp topp vcmi 1t
+lhold_topn topn vcmi 1t
+lhold_botp botp hold_in 1t
+lhold_botn botn hold_in 1t
+lhold_vctl vctl vctl0 1t

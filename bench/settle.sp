@@ -35,7 +35,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 * branch current: a copy of each nmos cascode of gs_ota whose terminals follow the probed
 * nodes, because device currents do not survive extraction
-.param wcas=4 lcas=0.5 nfcas=1
+.param wcas=36 lcas=1 nfcas=4
 efoldp_d foldp_d 0 outp 0 1
 efoldp_g foldp_g 0 xdut.vbnc 0 1
 efoldp_s foldp_s 0 xdut.xota.foldp 0 1
@@ -51,11 +51,11 @@ xfoldn foldn_m foldn_g foldn_s 0 sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={n
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn)
+save v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn) v(xdut.xota.tail) v(xdut.xota.tailc)
 tran 5n 75u
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-wrdata settle.dat v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn)
+wrdata settle.dat v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn) v(xdut.xota.tail) v(xdut.xota.tailc)
 .endc
 .end

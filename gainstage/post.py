@@ -112,7 +112,8 @@ def stage(directory):
 
 def settle(directory):
     vdd = supply()
-    names = ["time", "v(outp)", "v(outn)", "v(phi2)", "i(vfoldp)", "i(vfoldn)"]
+    names = ["time", "v(outp)", "v(outn)", "v(phi2)", "i(vfoldp)", "i(vfoldn)",
+             "v(xdut.xota.tail)", "v(xdut.xota.tailc)"]
     data = read_table(directory / "settle.dat", names)
     t = data["time"]
     vod = data["v(outp)"] - data["v(outn)"]
@@ -131,14 +132,19 @@ def settle(directory):
     emit("fold_min_us", (t[during][k] - start) * 1e6)
     emit("fold_quiescent_ua", quiescent * 1e6)
 
+    # tail headroom once the reset hold is over, source and cascode apart
+    awake = t >= start - 25e-6
+    emit("tail_vsd_min_v", np.min(vdd - data["v(xdut.xota.tailc)"][awake]))
+    emit("tail_cascode_vsd_min_v", np.min((data["v(xdut.xota.tailc)"] - data["v(xdut.xota.tail)"])[awake]))
+
 
 def loop(directory):
-    names = ["v(bp)", "v(bn)", "i(vxp)", "i(vxn)"]
+    names = ["v(outp)", "v(outn)", "i(vxp)", "i(vxn)"]
     runs = {name: read_ac_table(directory / f"loop_{name}.dat", names) for name in ("dm1", "dm2", "cm1", "cm2")}
     frequency = runs["dm1"]["frequency"]
 
     def half(run, sign):
-        return (run["v(bp)"] + sign * run["v(bn)"]) / 2, (run["i(vxp)"] + sign * run["i(vxn)"]) / 2
+        return (run["v(outp)"] + sign * run["v(outn)"]) / 2, (run["i(vxp)"] + sign * run["i(vxn)"]) / 2
 
     for mode, prefix, sign in (("diff", "dm", -1), ("cm", "cm", 1)):
         v1, i1 = half(runs[f"{prefix}1"], sign)

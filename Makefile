@@ -17,7 +17,10 @@ build/rtl/gs_sequencer.v: rtl/gs_sequencer.sv flow/synth.tcl
 build/rtl/gs_sequencer.sp: build/rtl/gs_sequencer.v flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $@
 
-test: pytest signoff pending
+# the pending list is printed whatever the verdict, then make fails if a run failed
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

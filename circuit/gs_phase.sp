@@ -29,7 +29,7 @@ xprn pr prb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 xprp pr prb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ps falling edge delay
-* the weak pull-down of d1 sets the 10 ns, the long always-on devices avoid a toggling gate load.
+* the weak pull-down of d1 lets ps fall 6 to 10 ns after pr; always-on devices avoid a toggling gate load.
 * they are l=10 in series because the kit's nfet at w=0.42 l=20 gives nan at ss.
 xd1p d1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1n d1 a1 d1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,7 +60,7 @@ xpanp1 pan p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 xpanp2 pan r0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slow rise of pa and slow fall of pab, fast release
-* the always-on long devices set the 50 ns edge into the s2 gate
+* the always-on long devices slow the s2 gate edges to about 80 ns (pa) and 50 ns (pab) at tt
 xpan pa pan vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpap pa pan pas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpar pas vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

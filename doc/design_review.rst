@@ -57,8 +57,9 @@ not built yet and the case stands in ``signoff/pending``.
        conversion.
      - moderate
      - Every mid-rail switch is 10 kOhm or less at ss, 1.62 V, 0 C.
-     - Now: stage bench prints ``short_residual_mv``. Later: crossing at ss,
-       1.62 V, 0 C.
+     - Now: switch bench prints each switch's on-resistance at every corner,
+       and the stage bench prints ``short_residual_mv``. Later: crossing at
+       ss, 1.62 V, 0 C.
    * - DR6
      - A delay chain ahead of the pd gating in gs_phase toggled at 100 kHz in
        sleep, about 40 nA at ff.
@@ -70,8 +71,9 @@ not built yet and the case stands in ``signoff/pending``.
        tail 0.15 V at ss, 0 C, out of saturation.
      - moderate
      - vcmi = vdd/10.
-     - Now: settle bench prints the tail margin per corner. Later: crossing
-       at ss, 1.62 V, 0 C.
+     - Now: settle bench prints the least source-drain voltage of the tail
+       source and of its cascode per corner. Later: crossing at ss, 1.62 V,
+       0 C.
    * - DR8
      - A 4-bit cycles field reached 150 us. With the clock stopped at sleep,
        pd never rose. A hold of 1 leaves the CM unconverged.

@@ -1,0 +1,47 @@
+gs_switch and gs_cmfb switches: on-resistance at the voltages they pass
+.include ../circuit/gs_stage.sp
+
+vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+vmid mid 0 {vdd/2}
+vlow low 0 {vdd/10}
+vpd pd 0 0
+
+* 5 mV across each closed switch, the other pins held at their working levels
+vtest test 0 {vdd/2+5m}
+vtestl testl 0 {vdd/10+5m}
+
+* s1 closed, input to bottom plate
+vs1 test s1in 0
+xs1 vdd 0 s1in mid mid mid mid mid mid mid low hi 0 0 hi 0 hi gs_switch
+
+* s2 closed, bottom plates shorted
+vs2 test s2bot 0
+xs2 vdd 0 mid mid s2bot mid mid mid mid mid low 0 hi hi 0 0 hi gs_switch
+
+* s3 and s4 closed, top plates to vcmi and outputs shorted
+vs3 testl s3top 0
+vs4 test s4out 0
+xs34 vdd 0 mid mid mid mid s3top low s4out mid low 0 hi 0 hi hi 0 gs_switch
+
+* cmfb refresh path, one phase-1 and one phase-2 switch in series from outp to vcmo
+vcm test cmout 0
+xcm vdd 0 cmout mid mid mid mid hi 0 hi 0 pd gs_cmfb
+
+.control
+set num_threads=1
+op
+let ron_s1 = 5m / abs(i(vs1)) / 1k
+let ron_s2 = 5m / abs(i(vs2)) / 1k
+let ron_s3 = 5m / abs(i(vs3)) / 1k
+let ron_s4 = 5m / abs(i(vs4)) / 1k
+let ron_cmfb = 5m / abs(i(vcm)) / 2 / 1k
+echo "ron_s1_kohm = $&ron_s1"
+echo "ron_s2_kohm = $&ron_s2"
+echo "ron_s3_kohm = $&ron_s3"
+echo "ron_s4_kohm = $&ron_s4"
+echo "ron_cmfb_kohm = $&ron_cmfb"
+let worst = max(vecmax(ron_s1), max(vecmax(ron_s2), max(vecmax(ron_s4), vecmax(ron_cmfb))))
+echo "ron_midrail_max_kohm = $&worst"
+.endc
+.end

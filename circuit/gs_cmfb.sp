@@ -37,6 +37,12 @@ xpdi pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 
 xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp vctl pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* power-down clamps of the outputs to vdd
+* with vctl also at vdd each cc wakes empty, within about 0.2 V of its target vcmo - vctl0
+* at every corner, whatever the length of the sleep
+xclop outp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclon outn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire-load estimates
 cw_refp1 refp1 vss 2f
 cw_refp2 refp2 vss 2f

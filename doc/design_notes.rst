@@ -18,6 +18,15 @@ runs a burst, a 53 us sleep and a second wake-up, and its row figures are the
 worse of the two wake-ups. At tt the first wake-up gives 6.7 mV and the
 second 0.5 mV (stage bench, tt).
 
+The first wake-up at ff then still missed the row at 11.1 mV (stage bench,
+ff). It starts from the operating point asleep, where leakage has moved the
+floating outputs far from vcmo, so the error reached about 2 V at 1.98 V.
+Both outputs are now clamped to vdd in power-down, as vctl already was, so
+each Cc wakes empty and its error is vctl0 - vcmo, about 0.2 V or less at
+every corner, whatever the length of the sleep. The worse wake-up then gives
+1.9 mV at tt and 1.2 mV at ff, and ipd_na at ff rose from 0.22 to 4.5 nA
+through the off output stack (stage bench, tt and ff).
+
 nan from the kit's nfet near l = 20 um at ss
 --------------------------------------------
 

@@ -122,8 +122,9 @@ not built yet and the case stands in ``signoff/pending``.
        With Cr = 2 Cc four refreshes leave 12 mV, and the stage bench woke
        only from the rest level.
      - serious
-     - Cr = 4 Cc, so every refresh leaves a fifth of the error and three
-       refreshes after the bias settles leave under 10 mV. The stage bench
+     - Cr = 4 Cc, so every refresh leaves a fifth of the error. Both outputs
+       are clamped to vdd in power-down, like vctl, so Cc wakes empty with an
+       error of 0.2 V or less after a sleep of any length. The stage bench
        runs a burst, a short sleep and a second wake-up and reports the worse
        wake figures.
      - Now: stage bench, ``wake1_*`` and ``wake2_*`` with the worse as the

@@ -1,0 +1,113 @@
+# kahwake-gainstage
+
+kahwake-gainstage is a power-gated switched-capacitor gain stage for SKY130
+(sky130A, 1.8 V devices only). It drives the SAR ADC of a wearable ECG and PPG
+patch chip with a differential gain of 4 at 100 kS/s, draws under 20 uA while
+converting and sleeps below 100 nA between bursts. It is a hard macro with a
+power-down pin and a wake-up of a programmed number of clock cycles, set by a
+small SystemVerilog sequencer built from sky130_fd_sc_hd cells.
+
+The amplifier is a fully differential PMOS-input folded-cascode OTA with a
+switched-capacitor common-mode feedback. Its tail and folding sources mirror one
+bias branch through cascoded mirrors, so the folding current keeps its budget
+over process, supply and temperature. In power-down every bias line is clamped
+to the rail that turns its devices off, and every switch phase is frozen at its
+first gate, so only leakage flows.
+
+## Block diagram
+
+```
+                 +----------------------------------------------------------+
+   iref -------->| gs_bias  vbp vbpc vbn vbnc vctl0 ------------+           |
+                 |          vcmo, vcmi = vdd/10 --+             |           |
+                 |                                v             v           |
+   inp, inn ---->| gs_switch <---> gs_caps <---> gs_ota  ----+------------->|--> outp, outn
+                 |  S1 S2 S3 S4    Cs 2 pF,       ^          |  (2 pF load) |
+                 |     ^           Cf 0.5 pF      | vctl     v              |
+                 |     |                        gs_cmfb <-- outputs         |
+   phi1, phi2 -->| gs_phase --(ps pa pr, c1 c2)--> switches and CMFB        |
+   pd, cfrst --->|  (gated by pd at the first gate)                         |
+                 +----------------------------------------------------------+
+                       ^ pd, cfrst
+   clk (phi1), rst_n,  |
+   sleep, cycles ---> gs_sequencer (sky130_fd_sc_hd) ---> ready
+```
+
+In phase 1 the sampling capacitors Cs take the input, the OTA inputs are held at
+vcmi and the outputs are shorted together, which resets the feedback capacitors
+Cf. In phase 2 the bottom plates of Cs are shorted and their charge moves into
+Cf, so the differential output is 4 times the sampled input. The next stage
+samples at the end of phase 2.
+
+## Results
+
+Every figure below comes from a simulation of the transistor schematic (no
+layout has been extracted yet), made by
+`signoff sim signoff/gainstage.toml BENCH --corner C` with the bench and corner
+named in the table. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
+(1.98 V, 70 C).
+
+RESULTS_TABLE
+
+The rows not met yet, and the parts not built yet, are listed in
+`signoff/pending`, which CI prints after every run.
+
+## Pins
+
+### gs_stage (analog macro)
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input, sampled in phase 1 |
+| outp, outn | output | differential output, valid at the end of phase 2, common mode vdd/2 |
+| iref | input | 1 uA reference current into the bias generator |
+| phi1, phi2 | input | non-overlapping 100 kHz clock phases, 50 ns gaps |
+| pd | input | power-down, high to sleep |
+| cfrst | input | holds the feedback capacitors in reset while high |
+
+### gs_sequencer (logic)
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | phi1 |
+| rst_n | input | asynchronous reset, active low |
+| sleep | input | high sets pd and cfrst and clears ready at once, without a clock |
+| cycles[1:0] | input | reset hold after pd falls, cycles + 1 clock edges (default 3) |
+| pd, cfrst | output | to gs_stage, registered |
+| ready | output | rises on the edge where cfrst falls |
+
+## Use
+
+`make` synthesises the sequencer with Yosys into a SPICE netlist of kit cells,
+then runs the whole-circuit stage bench at tt and prints its figures.
+
+`make test` runs the pytest tests of the extractors in `gainstage/`, then
+`signoff run` on every configuration in `signoff/`, then prints
+`signoff/pending`. It fails when any sign-off run fails.
+
+`.ci/run` installs what the project uses and calls `make rtl` and `make test`.
+
+## Requirements
+
+- ngspice (45 is used here) and Yosys with the sky130 kit under `$PDK_ROOT`
+  (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
+- Python 3 with numpy, scipy and pytest.
+- `signoff`, the project's sign-off command, installed on the machine. It runs
+  every bench at every corner of `signoff/gainstage.toml` and judges each
+  figure against the rows of `signoff/gainstage.limits.toml`. Only a last line
+  of SIGNOFF PASS means that the macro is signed off. The current verdict is
+  SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one hand-written ngspice subcircuit a block |
+| `bench/` | ngspice decks of the benches |
+| `rtl/` | the sequencer in SystemVerilog |
+| `flow/` | the Yosys script and the netlist writer for the synthesised sequencer |
+| `gainstage/` | Python extractors called by the benches |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, its rows and the pending list |
+| `doc/` | design review and design notes |

@@ -47,7 +47,30 @@ layout has been extracted yet), made by
 named in the table. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
 (1.98 V, 70 C).
 
-RESULTS_TABLE
+| Row (specification) | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Closed-loop gain | 3.98 to 4.02 V/V | 3.9954 | 3.9954 | 3.9948 | stage |
+| Active current, reference excluded | 20 uA at tt | 15.26 | 15.00 | 15.56 | stage |
+| Power-down current, macro alone | 100 nA at ff | 0.12 | 0.076 | 4.5 | stage |
+| Release of power-down to ready | 50 us | 30.0 | 30.0 | 30.0 | stage |
+| Differential error at ready | 0.1 % | 0.0027 | 0.0042 | 0.00077 | stage |
+| Common-mode error at ready | 10 mV | 1.9 | 0.84 | 1.2 | stage |
+| Settling of the 1 V step to 0.1 % | 4 us | 3.63 | 3.88 | 3.40 | settle |
+| Least folding current, % of quiescent | 20 % | 34.6 | 41.0 | 31.1 | settle |
+| Phase margin, differential loop | 60 deg | 89.5 | 90.2 | 89.4 | loop |
+| Phase margin, CMFB loop | 50 deg | 87.8 | 87.8 | 87.7 | loop |
+| THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -91.3 | | | thd |
+| Offset sigma, input-referred, 30 samples | 3 mV | 2.27 | | | offset |
+| Noise estimate, input-referred (stretch) | 100 uVrms at tt | 116.5, missed | | | noise |
+| Mid-rail switch resistance (design review) | 10 kOhm at ss | 1.02 | 9.94 | 0.33 | switch |
+
+The wake-up figures are the worse of two wake-ups in one run, the first from
+the operating point asleep and the second after a burst and a 53 us sleep,
+both with a reset hold of 3 cycles. The noise figure is an estimate from
+`.noise` in the phase 2 state plus the sampled kT/C, because ngspice has no
+periodic noise analysis and its devices are silent in transient. At tt the
+OTA gives 81.4 uV of it and the kT/C 83.3 uV. The offset run uses 30 fixed-seed
+mismatch samples (range -7.0 to 3.0 mV).
 
 The rows not met yet, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints after every run.
@@ -73,7 +96,7 @@ The rows not met yet, and the parts not built yet, are listed in
 | clk | input | phi1 |
 | rst_n | input | asynchronous reset, active low |
 | sleep | input | high sets pd and cfrst and clears ready at once, without a clock |
-| cycles[1:0] | input | reset hold after pd falls, cycles + 1 clock edges (default 3) |
+| cycles[1:0] | input | reset hold after pd falls, cycles + 1 clock edges (1 to 4); the accuracy at ready needs a hold of 3 or more |
 | pd, cfrst | output | to gs_stage, registered |
 | ready | output | rises on the edge where cfrst falls |
 

@@ -7,12 +7,8 @@ class MeasurementError(RuntimeError):
     pass
 
 
-def read_table(path, columns):
-    """Read a table written by wrdata with wr_vecnames and wr_singlescale set.
-
-    Returns a dict of float arrays keyed by the header's names. Every name in
-    columns must be present; a short, empty or non-numeric table is an error.
-    """
+def _read_rows(path):
+    """Header names and a finite float array of a wrdata table."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -22,12 +18,8 @@ def read_table(path, columns):
 
     if not header:
         raise MeasurementError(f"{path} has no header line")
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} lacks columns {missing}; it has {header}")
     if len(rows) < 2:
         raise MeasurementError(f"{path} holds fewer than two rows")
-
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
@@ -36,7 +28,19 @@ def read_table(path, columns):
         raise MeasurementError(f"{path} has rows of unequal length")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
+    return header, data
 
+
+def read_table(path, columns):
+    """Read a table written by wrdata with wr_vecnames and wr_singlescale set.
+
+    Returns a dict of float arrays keyed by the header's names. Every name in
+    columns must be present; a short, empty or non-numeric table is an error.
+    """
+    header, data = _read_rows(path)
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} lacks columns {missing}; it has {header}")
     return {name: data[:, header.index(name)] for name in columns}
 
 
@@ -86,14 +90,8 @@ def crossing(time, values, level, rising, after=None):
 
 def read_ac_table(path, columns):
     """Read an ac table from wrdata, where each vector takes a real and an imaginary column."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-
-    if not header or header[0] != "frequency":
+    header, data = _read_rows(path)
+    if header[0] != "frequency":
         raise MeasurementError(f"{path} is not an ac table")
     names = header[1::2]
     if header[1::2] != header[2::2]:
@@ -101,14 +99,6 @@ def read_ac_table(path, columns):
     missing = [name for name in columns if name not in names]
     if missing:
         raise MeasurementError(f"{path} lacks columns {missing}; it has {names}")
-    if len(rows) < 2:
-        raise MeasurementError(f"{path} holds fewer than two rows")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise MeasurementError(f"{path} has a row that is not numeric: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} has unequal or non-finite rows")
 
     table = {"frequency": data[:, 0]}
     for name in columns:

@@ -57,9 +57,9 @@ not built yet and the case stands in ``signoff/pending``.
        conversion.
      - moderate
      - Every mid-rail switch is 10 kOhm or less at ss, 1.62 V, 0 C.
-     - Now: switch bench prints each switch's on-resistance at every corner,
-       and the stage bench prints ``short_residual_mv``. Later: crossing at
-       ss, 1.62 V, 0 C.
+     - Now: the project's own row ``switch_ron`` (switch bench, at most
+       10 kOhm at every corner, ss being 1.62 V and 0 C), and the stage
+       bench prints ``short_residual_mv``.
    * - DR6
      - A delay chain ahead of the pd gating in gs_phase toggled at 100 kHz in
        sleep, about 40 nA at ff.

@@ -62,7 +62,7 @@ named in the table. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
 | THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -91.3 | | | thd |
 | Offset sigma, input-referred, 30 samples | 3 mV | 2.27 | | | offset |
 | Noise estimate, input-referred (stretch) | 100 uVrms at tt | 116.5, missed | | | noise |
-| Mid-rail switch resistance (design review) | 10 kOhm at ss | 1.02 | 9.94 | 0.33 | switch |
+| Mid-rail switch resistance at vdd/2 (own row, design review) | 10 kOhm | 1.02 | 9.94 | 0.33 | switch |
 
 The wake-up figures are the worse of two wake-ups in one run, the first from
 the operating point asleep and the second after a burst and a 53 us sleep,

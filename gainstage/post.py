@@ -15,6 +15,9 @@ from .waveform import MeasurementError, average, crossing, crossings, read_ac_ta
 # conversions are read this long before phi2 falls, where the sar samples
 SAMPLE_LEAD = 20e-9
 
+# clock period of the benches, 100 kHz
+PERIOD = 10e-6
+
 # nominal capacitors of one half, for the kT/C part of the noise estimate
 CS = 2.0e-12
 CF = 0.5e-12
@@ -133,7 +136,8 @@ def settle(directory):
     emit("fold_quiescent_ua", quiescent * 1e6)
 
     # tail headroom once the reset hold is over, source and cascode apart
-    awake = t >= start - 25e-6
+    # the deck releases cfrst two and a half periods before the step's phase 2
+    awake = t >= start - 2.5 * PERIOD
     emit("tail_vsd_min_v", np.min(vdd - data["v(xdut.xota.tailc)"][awake]))
     emit("tail_cascode_vsd_min_v", np.min((data["v(xdut.xota.tailc)"] - data["v(xdut.xota.tail)"])[awake]))
 

@@ -1,37 +1,63 @@
-PYTHON ?= python3
 export TMPDIR := /tmp
+
+# the project's python environment; its bin leads PATH so that signoff's post steps use it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test pytest signoff pending clean
+.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds clean
 
-all: rtl
-	signoff sim signoff/gainstage.toml stage --corner tt
+all: venv rtl layout
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/gs_sequencer.sp
 
 build/rtl/gs_sequencer.v: rtl/gs_sequencer.sv flow/synth.tcl
 	yosys -q -c flow/synth.tcl
 
-build/rtl/gs_sequencer.sp: build/rtl/gs_sequencer.v flow/spice_netlist.py
+build/rtl/gs_sequencer.sp: build/rtl/gs_sequencer.v flow/spice_netlist.py | venv
 	$(PYTHON) flow/spice_netlist.py $< $@
+
+# gs_ota and gs_cmfb drawn from the kit's device generators into build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl </dev/null
 
 # the pending list is printed whatever the verdict, then make fails if a run failed
 test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: venv rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# sweeps outside CI; each writes its table into doc/, failures included
+
+crossings: venv rtl layout
+	$(PYTHON) tools/crossings.py
+
+mismatch: venv rtl layout
+	$(PYTHON) tools/mismatch.py
+
+wake-holds: venv rtl layout
+	$(PYTHON) tools/wake_holds.py
 
 clean:
 	rm -rf build spec

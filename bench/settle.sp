@@ -35,7 +35,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 * branch current: a copy of each nmos cascode of gs_ota whose terminals follow the probed
 * nodes, because device currents do not survive extraction
-.param wcas=36 lcas=1 nfcas=4
+.param wcas=45 lcas=1 nfcas=5
 efoldp_d foldp_d 0 outp 0 1
 efoldp_g foldp_g 0 xdut.vbnc 0 1
 efoldp_s foldp_s 0 xdut.xota.foldp 0 1

@@ -14,24 +14,34 @@ vphi2 phi2s 0 pulse(0 {vdd} 5.025u 2n 2n 4.948u 10u)
 rphi1 phi1s phi1 1k
 rphi2 phi2s phi2 1k
 
+* schedule after the first release, timed from each ready, which comes hold periods after pd falls
+.param hold=3
+.param ready1={30.025u + 10u*hold}
+.param sleep2={ready1 + 101.975u}
+.param wake2={sleep2 + 53u}
+.param ready2={wake2 + 5.025u + 10u*hold}
+.param levels={ready2 + 100.475u}
+.param tstop={levels + 99.5u}
+.csparam tstop={tstop}
+
 * input at vdd/2: 0.25 V for both bursts, then dc levels for the gain
 .param vcm={vdd/2}
-vinp inps 0 pwl(0 {vcm+0.125} 350.5u {vcm+0.125} 350.51u {vcm-0.075} 370.5u {vcm-0.075}
-+ 370.51u {vcm-0.0375} 390.5u {vcm-0.0375} 390.51u {vcm} 410.5u {vcm}
-+ 410.51u {vcm+0.0375} 430.5u {vcm+0.0375} 430.51u {vcm+0.075})
-vinn inns 0 pwl(0 {vcm-0.125} 350.5u {vcm-0.125} 350.51u {vcm+0.075} 370.5u {vcm+0.075}
-+ 370.51u {vcm+0.0375} 390.5u {vcm+0.0375} 390.51u {vcm} 410.5u {vcm}
-+ 410.51u {vcm-0.0375} 430.5u {vcm-0.0375} 430.51u {vcm-0.075})
+vinp inps 0 pwl(0 {vcm+0.125} 10n {vcm-0.075} 20u {vcm-0.075} 20.01u {vcm-0.0375} 40u {vcm-0.0375}
++ 40.01u {vcm} 60u {vcm} 60.01u {vcm+0.0375} 80u {vcm+0.0375} 80.01u {vcm+0.075}) td={levels}
+vinn inns 0 pwl(0 {vcm-0.125} 10n {vcm+0.075} 20u {vcm+0.075} 20.01u {vcm+0.0375} 40u {vcm+0.0375}
++ 40.01u {vcm} 60u {vcm} 60.01u {vcm-0.0375} 80u {vcm-0.0375} 80.01u {vcm-0.075}) td={levels}
 rinp inps inp 1k
 rinn inns inn 1k
 
-* sequencer: reset pulse, hold of 3 (cycles = 2), sleep windows
+* sequencer: reset pulse, sleep windows, cycles = hold - 1
 vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})
-vsleep sleeps 0 pwl(0 {vdd} 25u {vdd} 25.002u 0 162u 0 162.002u {vdd} 215u {vdd} 215.002u 0)
+vsleep sleeps 0 pwl(0 {vdd} 25u {vdd} 25.002u 0 {sleep2} 0 {sleep2+2n} {vdd} {wake2} {vdd} {wake2+2n} 0)
 rrst rsts rst_n 1k
 rsleep sleeps sleep 1k
-rcyc1 cyc1 vdds 1k
-rcyc0 cyc0 0 1k
+vcyc1 cyc1s 0 {vdd*floor((hold-1)/2)}
+vcyc0 cyc0s 0 {vdd*(hold-1-2*floor((hold-1)/2))}
+rcyc1 cyc1s cyc1 1k
+rcyc0 cyc0s cyc0 1k
 xseq vdds 0 phi1 rst_n sleep cyc1 cyc0 pd cfrst ready gs_sequencer
 cready ready 0 5f
 
@@ -44,7 +54,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 .control
 set num_threads=1
 save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds)
-tran 10n 450u
+tran 10n $&tstop
 set wr_vecnames
 set wr_singlescale
 option numdgt=9

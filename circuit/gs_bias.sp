@@ -30,24 +30,25 @@ xmnpref vbp nmir vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 nf=1 ad=0.725 as=0.7
 xmpb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmnpb vbpc nmir vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* vbnc diode, strong inversion so its vgs is the cascode vgs plus the folding-source vds
-xmnb vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* vbnc diode, strong inversion so its vgs is the cascode vgs plus the folding-source vds;
+* 0.7/20 leaves the folding source about 0.1 V above its vdsat and the rest to the cascode
+xmnb vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmpnb pe vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmpnbc vbnc vbpc pe vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * vbn reference, one folding finger at 0.75 uA from three tail fingers
-xmnref nb vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmnref nb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnrefc vbn vbnc nb vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 nf=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
 xmpnref1 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 xmpnref2 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmpnrefc1 vbn vbpc pc vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmpnrefc2 vbn vbpc pc vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* half-circuit replica at 1/8 of the ota
+* half-circuit replica at 1/10 of the ota
 xmrtail rtc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmrtailc rtail vbpc rtc vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xmrin rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=12.5 l=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xmrfold rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrin rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrfold rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmrcasn vctl0 vbnc rfold vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmrcasp vctl0 vbpc rload vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmrload rload vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16

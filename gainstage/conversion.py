@@ -2,7 +2,10 @@
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, sample
+
+# conversions 6 to 10 after the first one
+REFERENCE = (5, 10)
 
 
 def gain(input_levels, output_levels):
@@ -24,7 +27,7 @@ def input_offset_mv(vod, stage_gain):
     return float(vod / stage_gain * 1e3)
 
 
-def wake_errors(vod, vocm, first, reference=(5, 10)):
+def wake_errors(vod, vocm, first, reference=REFERENCE):
     """Errors of conversion `first` against the mean of a later reference.
 
     vod and vocm hold one value per conversion. reference is a slice, by
@@ -44,3 +47,41 @@ def wake_errors(vod, vocm, first, reference=(5, 10)):
     vod_pct = abs(vod[first] - vod_ref) / abs(vod_ref) * 100
     vocm_mv = abs(vocm[first] - vocm[lo:hi].mean()) * 1e3
     return float(vod_pct), float(vocm_mv)
+
+
+def step_gain(vod, vid, reference=REFERENCE):
+    """Mean differential output over the reference conversions divided by the mean sampled input there."""
+    vod = np.asarray(vod, dtype=float)
+    vid = np.asarray(vid, dtype=float)
+    lo, hi = reference
+    if vod.size != vid.size or hi > vod.size:
+        raise MeasurementError(f"the step gain needs conversions {lo + 1} to {hi}, and {vod.size} were given")
+    vin = vid[lo:hi].mean()
+    if vin == 0 or not np.isfinite(vin):
+        raise MeasurementError("the sampled input of the step is zero")
+    return float(vod[lo:hi].mean() / vin)
+
+
+def larger_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to compare")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def check_steady(time, pd, inputs, start, stop, threshold, name, tolerance=1e-4):
+    """Refuse a window in which pd reaches threshold or any input moves by more than tolerance."""
+    span = f"{name} ({start * 1e6:.3f} to {stop * 1e6:.3f} us)"
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"{span} lies outside the record")
+    inside = (time > start) & (time < stop)
+
+    def within(values):
+        return np.concatenate((sample(time, values, [start, stop]), values[inside]))
+
+    if within(pd).max() >= threshold:
+        raise MeasurementError(f"pd is high in {span}")
+    for values in inputs:
+        if np.ptp(within(values)) > tolerance:
+            raise MeasurementError(f"the input changes in {span}")

@@ -5,6 +5,7 @@ Usage: python3 -m gainstage.post BENCH, with SIGNOFF_DIR holding the run.
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -37,8 +38,11 @@ def supply():
         raise MeasurementError("SIGNOFF_VDD is not set to a number") from error
 
 
+Conversions = namedtuple("Conversions", "vod vocm vid residual vocm_reset instants")
+
+
 def conversions(t, data, vdd, after, count=None):
-    """Differential and common-mode outputs, and the sampled input, of each conversion after `after`."""
+    """Outputs at the end of phase 2 and of phase 1, and the sampled input, of each conversion after `after`."""
     phi1_falls = crossings(t, data["v(phi1)"], vdd / 2, rising=False)
     phi2_falls = crossings(t, data["v(phi2)"], vdd / 2, rising=False)
     ends = phi2_falls[phi2_falls > after]
@@ -46,18 +50,19 @@ def conversions(t, data, vdd, after, count=None):
         if ends.size < count:
             raise MeasurementError(f"{count} conversions wanted after {after * 1e6:.1f} us, {ends.size} found")
         ends = ends[:count]
+    if ends.size == 0 or phi1_falls.size == 0 or phi1_falls[0] > ends[0]:
+        raise MeasurementError("no conversion with a sampling phase before it was found")
+
     instants = ends - SAMPLE_LEAD
     outp = sample(t, data["v(outp)"], instants)
     outn = sample(t, data["v(outn)"], instants)
-
-    if ends.size == 0 or phi1_falls.size == 0 or phi1_falls[0] > ends[0]:
-        raise MeasurementError("no conversion with a sampling phase before it was found")
     starts = np.array([phi1_falls[phi1_falls < end][-1] for end in ends])
     vid = None
     if "v(inps)" in data:
         vid = sample(t, data["v(inps)"] - data["v(inns)"], starts)
-    residual = sample(t, data["v(outp)"] - data["v(outn)"], starts - SAMPLE_LEAD)
-    return outp - outn, (outp + outn) / 2, vid, residual
+    resetp = sample(t, data["v(outp)"], starts - SAMPLE_LEAD)
+    resetn = sample(t, data["v(outn)"], starts - SAMPLE_LEAD)
+    return Conversions(outp - outn, (outp + outn) / 2, vid, resetp - resetn, (resetp + resetn) / 2, instants)
 
 
 def stage(directory):
@@ -68,34 +73,49 @@ def stage(directory):
     t = data["time"]
 
     pd_falls = crossings(t, data["v(pd)"], vdd / 2, rising=False)
+    pd_rises = crossings(t, data["v(pd)"], vdd / 2, rising=True)
     ready_rises = crossings(t, data["v(ready)"], vdd / 2, rising=True)
     if pd_falls.size != 2 or ready_rises.size != 2:
         raise MeasurementError(
             f"two wake-ups expected, pd fell {pd_falls.size} and ready rose {ready_rises.size} times")
+    second_sleep = pd_rises[(pd_rises > pd_falls[0]) & (pd_rises < pd_falls[1])]
+    if second_sleep.size != 1:
+        raise MeasurementError(f"one sleep expected between the wake-ups, pd rose {second_sleep.size} times")
 
-    wake_us, wake_vod, wake_vocm = [], [], []
+    reference = slice(*conversion.REFERENCE)
+    inputs = (data["v(inps)"], data["v(inns)"])
+    wake_us, wake_vod, wake_vocm, halves, steps = [], [], [], [], []
     for number, (release, ready) in enumerate(zip(pd_falls, ready_rises), start=1):
         if ready <= release:
             raise MeasurementError(f"ready rose before pd fell in wake-up {number}")
-        vod, vocm, _, residual = conversions(t, data, vdd, ready, count=10)
-        vod_pct, vocm_mv = conversion.wake_errors(vod, vocm, first=0)
+        run = conversions(t, data, vdd, ready, count=10)
+        # the first conversion and the reference ones, with all between
+        conversion.check_steady(t, data["v(pd)"], inputs, ready, run.instants[-1], vdd / 2,
+                                f"the ten conversions after ready {number}")
+
+        vod_pct, vocm_mv = conversion.wake_errors(run.vod, run.vocm, first=0)
         wake_us.append((ready - release) * 1e6)
         wake_vod.append(vod_pct)
         wake_vocm.append(vocm_mv)
+        halves.append((run.vocm[reference].mean() - vdd / 2) * 1e3)
+        steps.extend(run.vocm_reset[reference] - run.vocm[reference])
         emit(f"wake{number}_us", wake_us[-1])
         emit(f"wake{number}_vod_pct", vod_pct)
         emit(f"wake{number}_vocm_mv", vocm_mv)
+        emit(f"vocm_half{number}_mv", halves[-1])
         if number == 1:
-            emit("vocm_half_mv", (vocm[5:10].mean() - vdd / 2) * 1e3)
-            emit("short_residual_mv", np.abs(residual[1:10]).max() * 1e3)
-            emit("vod_burst_v", vod[5:10].mean())
+            emit("short_residual_mv", np.abs(run.residual[1:10]).max() * 1e3)
+            emit("vod_burst_v", run.vod[reference].mean())
+            emit("gain_step", conversion.step_gain(run.vod, run.vid))
     emit("wake_us", max(wake_us))
     emit("wake_vod_pct", max(wake_vod))
     emit("wake_vocm_mv", max(wake_vocm))
+    emit("vocm_half_mv", conversion.larger_magnitude(halves))
+    emit("vocm_step_mv", np.mean(steps) * 1e3)
 
     # gain from the last conversion at each dc level after the second burst
-    vod, _, vid, _ = conversions(t, data, vdd, ready_rises[1])
-    vod, vid = vod[10:], vid[10:]
+    run = conversions(t, data, vdd, ready_rises[1])
+    vod, vid = run.vod[10:], run.vid[10:]
     levels, outputs = [], []
     for k in range(1, vid.size):
         last_of_level = k == vid.size - 1 or abs(vid[k + 1] - vid[k]) > 1e-4
@@ -110,7 +130,13 @@ def stage(directory):
     idd = -(data["i(vdd)"] + data["i(vdds)"])
     emit("idd_ua", average(t, idd, *burst) * 1e6)
     emit("idd_macro_ua", average(t, -data["i(vdd)"], *burst) * 1e6)
-    emit("ipd_na", average(t, -data["i(vdd)"], 5e-6, pd_falls[0] - 5e-6) * 1e9)
+
+    # each sleep less its first and last 5 us
+    sleeps = ((t[0], pd_falls[0]), (second_sleep[0], pd_falls[1]))
+    ipd = [average(t, -data["i(vdd)"], begin + 5e-6, end - 5e-6) * 1e9 for begin, end in sleeps]
+    emit("ipd1_na", ipd[0])
+    emit("ipd2_na", ipd[1])
+    emit("ipd_na", max(ipd))
 
 
 def settle(directory):
@@ -163,7 +189,7 @@ def loop(directory):
 def thd(directory):
     vdd = supply()
     data = read_table(directory / "thd.dat", ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)"])
-    vod, _, _, _ = conversions(data["time"], data, vdd, 0.0)
+    vod = conversions(data["time"], data, vdd, 0.0).vod
     if vod.size < 68:
         raise MeasurementError(f"68 conversions expected, {vod.size} found")
     record = vod[4:68]
@@ -174,7 +200,7 @@ def thd(directory):
 def offset(directory):
     vdd = supply()
     data = read_table(directory / "offset.dat", ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)"])
-    vod, _, _, _ = conversions(data["time"], data, vdd, 0.0)
+    vod = conversions(data["time"], data, vdd, 0.0).vod
     if vod.size != 3:
         raise MeasurementError(f"three conversions expected (two in reset), {vod.size} found")
     # referred to the input through the nominal capacitor ratio

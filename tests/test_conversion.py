@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from gainstage.conversion import gain, input_offset_mv, wake_errors
+from gainstage.conversion import (check_steady, gain, input_offset_mv, larger_magnitude, step_gain,
+                                  wake_errors)
 from gainstage.waveform import MeasurementError
 
 
@@ -70,3 +71,46 @@ def test_too_few_conversions_fail():
         wake_errors(np.ones(9), np.ones(9), first=0)
     with pytest.raises(MeasurementError):
         wake_errors(np.ones(10), np.ones(8), first=0)
+
+
+def test_step_gain_is_the_reference_output_over_the_sampled_input():
+    vid = np.full(10, 0.25)
+    vod = np.full(10, 0.9951)
+    vod[:5] = 0.5
+    assert step_gain(vod, vid) == pytest.approx(3.9804)
+    assert step_gain(-vod, vid) == pytest.approx(-3.9804)
+
+
+def test_step_gain_rejects_a_zero_or_short_input():
+    with pytest.raises(MeasurementError):
+        step_gain(np.ones(10), np.zeros(10))
+    with pytest.raises(MeasurementError):
+        step_gain(np.ones(10), np.ones(9))
+
+
+@pytest.mark.parametrize("values, larger", [([3.0, -4.0], -4.0), ([-4.0, 3.0], -4.0),
+                                            ([5.0, -4.0], 5.0), ([-4.0, 5.0], 5.0)])
+def test_larger_magnitude_keeps_its_sign(values, larger):
+    assert larger_magnitude(values) == larger
+
+
+def test_larger_magnitude_rejects_nothing_or_nan():
+    with pytest.raises(MeasurementError):
+        larger_magnitude([])
+    with pytest.raises(MeasurementError):
+        larger_magnitude([1.0, float("nan")])
+
+
+def test_steady_window_refuses_pd_or_an_input_step_inside_it():
+    t = np.array([0.0, 10.0, 10.001, 20.0])
+    low = np.zeros(4)
+    high_after_ten = np.array([0.0, 0.0, 1.8, 1.8])
+    check_steady(t, high_after_ten, [low], 1.0, 9.9, 0.9, "window")
+    with pytest.raises(MeasurementError, match="pd is high"):
+        check_steady(t, high_after_ten, [low], 1.0, 10.1, 0.9, "window")
+    with pytest.raises(MeasurementError, match="pd is high"):
+        check_steady(t, high_after_ten[::-1], [low], 9.9, 19.0, 0.9, "window")
+    with pytest.raises(MeasurementError, match="input changes"):
+        check_steady(t, low, [low, high_after_ten * 1e-3], 1.0, 10.1, 0.9, "window")
+    with pytest.raises(MeasurementError, match="outside"):
+        check_steady(t, low, [low], 1.0, 21.0, 0.9, "window")

@@ -1,0 +1,494 @@
+set out build/layout
+
+# gs_ota groups: units a side, fingers a unit, finger width, length
+set tail    {10 2 1.25 5}
+set tailcas {10 1 2.5 1}
+set pair    {2 4 12.5 1}
+set load    {8 2 1.25 5}
+set ctl     {2 2 1.25 5}
+set pcas    {10 1 2.5 1}
+set ncas    {5 1 9 1}
+set fold    {10 1 5 10}
+
+# gs_cmfb groups: units a device, fingers a unit, finger width, length
+set switch  {2 1 4 0.15}
+set cswitch {1 1 1 0.15}
+set small   {1 1 0.42 1}
+set sense   6.92
+set refresh 13.99
+
+# routing grid
+set pitch 0.6
+set spine_pitch 1.2
+
+proc um {v} {
+    format %.3fum [expr {round($v * 200) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc cut1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc cut2 {x y} {
+    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc cut3 {x y} {
+    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+proc device {type w l nf} {
+    global cells
+    set key [list $type $w $l $nf]
+    if {![dict exists $cells $key]} {
+        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+            w $w l $l nf $nf guard 0]
+    }
+    return [dict get $cells $key]
+}
+
+proc place {cell x y {orientation {}}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell {*}$orientation child 0 0
+}
+
+# finger pitch as the generator draws it
+proc finger {l nf} {
+    expr {($nf > 1 && $l < 0.185 ? 0.185 : $l) + 0.29}
+}
+
+proc row_width {l units gap} {
+    set width [expr {-$gap}]
+    foreach unit $units {
+        set nf [lindex $unit 0]
+        set width [expr {$width + $nf * [finger $l $nf] + 0.29 + $gap}]
+    }
+    return $width
+}
+
+# unit patterns
+proc alternate {a b n} {
+    set units {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend units [expr {$i % 2 ? $b : $a}]
+    }
+    return $units
+}
+
+proc mirrored {half} {
+    concat $half [lreverse $half]
+}
+
+proc swapped {units a b} {
+    lmap unit $units {
+        if {$unit eq $a} {set b} elseif {$unit eq $b} {set a} else {set unit}
+    }
+}
+
+proc interleave {a b n} {
+    if {$n % 2} {
+        return [alternate $a $b [expr {2 * $n}]]
+    }
+    mirrored [alternate $a $b $n]
+}
+
+proc with_dummies {units w} {
+    concat [list [list 1 - - - $w]] $units [list [list 1 - - - $w]]
+}
+
+# each net of a row has a metal2 track, which meets the metal3 spines of its
+# net or a strap drawn by hand
+proc track {net y xs} {
+    global spines joints straps
+    set ends $xs
+    if {[dict exists $spines $net]} {
+        foreach x [dict get $spines $net] {
+            lappend ends $x
+            lappend joints [list $net $x $y]
+        }
+    }
+    if {[dict exists $straps $net]} {
+        lappend ends [dict get $straps $net]
+    }
+    set ends [lsort -real $ends]
+    rect m2 [expr {[lindex $ends 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $ends end] + 0.3}] [expr {$y + 0.15}]
+}
+
+proc tap_strip {type y half} {
+    set x0 [expr {-$half}]
+    set x1 $half
+    if {$type eq "pfet"} {
+        set diff nsd
+        set contact nsc
+    } else {
+        set diff psd
+        set contact psc
+    }
+    rect $diff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect li [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
+    rect $contact [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    set xs {}
+    for {set x [expr {$x0 + 1}]} {$x < $x1 - 0.5} {set x [expr {$x + 5}]} {
+        cut1 $x $y
+        lappend xs $x
+    }
+    return $xs
+}
+
+# a row of units {nf drain gate source w}, a dummy being {nf - - - w}, from
+# ybase up to its tap strip; source and drain tracks lie over the diffusion, or
+# below the row where the devices are too narrow to hold them
+proc place_row {name type l units sdnets gatenets bulk {below 0}} {
+    global ybase pitch tracks last_well
+    set well [list $type $bulk]
+    if {[info exists last_well] && $last_well ne $well} {
+        set ybase [expr {$ybase + 2.5}]
+    }
+    set last_well $well
+    set bottom $ybase
+    set gap [expr {$below ? 1.5 : 1.0}]
+
+    set wmax 0
+    set wmin 100
+    foreach unit $units {
+        set wmax [expr {max($wmax, [lindex $unit 4])}]
+        set wmin [expr {min($wmin, [lindex $unit 4])}]
+    }
+    set gpc [expr {$type eq "pfet" ? 0.32 : 0.275}]
+    set k [llength $sdnets]
+    set y {}
+    if {$below} {
+        for {set j 0} {$j < $k} {incr j} {
+            dict set y [lindex $sdnets $j] [expr {$ybase + 0.5 + $j * $pitch}]
+        }
+        set yc [expr {$ybase + 0.5 + ($k - 1) * $pitch + 0.565 + $wmax / 2.0 + $gpc}]
+    } else {
+        # tracks close up to stay over the narrowest diffusion
+        set p [expr {min($pitch, floor(($wmin - 0.26) / max(1, $k - 1) * 200) / 200)}]
+        set yc [expr {$ybase + $wmax / 2.0 + $gpc + 0.35}]
+        for {set j 0} {$j < $k} {incr j} {
+            dict set y [lindex $sdnets $j] [expr {$yc + ($j - ($k - 1) / 2.0) * $p}]
+        }
+    }
+    set gy {}
+    set ygate [expr {$yc + $wmax / 2.0 + $gpc}]
+    for {set j 0} {$j < [llength $gatenets]} {incr j} {
+        dict set gy [lindex $gatenets $j] [expr {$ygate + 0.565 + $j * $pitch}]
+    }
+    set ytap [expr {$ygate + 0.565 + ([llength $gatenets] - 1) * $pitch + 0.7}]
+
+    set xs {}
+    set half [expr {[row_width $l $units $gap] / 2}]
+    set x [expr {-$half}]
+    foreach unit $units {
+        lassign $unit nf drain gate source w
+        set d [finger $l $nf]
+        set xc [expr {$x + ($nf * $d + 0.29) / 2}]
+        set x [expr {$x + $nf * $d + 0.29 + $gap}]
+        place [device $type $w $l $nf] $xc $yc
+        set x0 [expr {$xc - $nf * $d / 2}]
+
+        # dummies tie drain, source and gate to the tap
+        if {$drain eq "-"} {
+            rect m1 [expr {$x0 - 0.115}] [expr {$yc - $w / 2.0 + 0.15}] [expr {$x0 + $nf * $d + 0.115}] $ytap
+            continue
+        }
+
+        for {set i 0} {$i <= $nf} {incr i} {
+            set net [expr {$i % 2 ? $drain : $source}]
+            set xi [expr {$x0 + $i * $d}]
+            set yn [dict get $y $net]
+            if {$below} {
+                # jog outwards clear of the gate contact, then down
+                set xr [expr {$xi + ($i ? 0.45 : -0.45)}]
+                rect m1 [expr {min($xi, $xr) - 0.13}] [expr {$yc - 0.13}] [expr {max($xi, $xr) + 0.13}] [expr {$yc + 0.13}]
+                rect m1 [expr {$xr - 0.13}] [expr {$yn - 0.16}] [expr {$xr + 0.13}] [expr {$yc + 0.13}]
+                set xi $xr
+            }
+            cut1 $xi $yn
+            dict lappend xs $net $xi
+        }
+
+        set yg [expr {$yc + $w / 2.0 + $gpc}]
+
+        # the unused lower gate contact of a short gate is under the metal1 minimum area
+        if {$l < 0.4} {
+            set yb [expr {$yc - $w / 2.0 - $gpc}]
+            set hw [expr {max(0.145, $l / 2.0 - 0.02)}]
+            rect m1 [expr {$xc - $hw}] [expr {$yb - 0.215}] [expr {$xc + $hw}] [expr {$yb + 0.115}]
+        }
+        if {$nf > 1} {
+            rect m1 [expr {$x0 + 0.165}] [expr {$yg - 0.115}] [expr {$x0 + $nf * $d - 0.165}] [expr {$yg + 0.115}]
+        }
+        set g [dict get $gy $gate]
+        rect m1 [expr {$xc - 0.13}] $yg [expr {$xc + 0.13}] [expr {$g + 0.18}]
+        cut1 $xc $g
+        dict lappend xs $gate $xc
+    }
+
+    dict for {net yn} $y {
+        track $net $yn [dict get $xs $net]
+        dict set tracks $name $net $yn
+    }
+    dict for {net yn} $gy {
+        track $net $yn [dict get $xs $net]
+    }
+    track $bulk $ytap [tap_strip $type $ytap [expr {$half + 0.5}]]
+    dict set tracks $name tap $ytap
+
+    set ybase [expr {$ytap + 0.5}]
+    if {$type eq "pfet"} {
+        rect nwell [expr {-$half - 1.5}] $bottom [expr {$half + 1.5}] $ybase
+    }
+}
+
+proc strap {x args} {
+    set ys [lsort -real $args]
+    rect m3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
+}
+
+# spines run from their lowest joint to their highest joint or reach
+proc draw_spines {ports} {
+    global joints reach
+    set ends {}
+    foreach joint [concat $joints $reach] {
+        lassign $joint net x y
+        dict lappend ends [list $net $x] $y
+    }
+    dict for {key ys} $ends {
+        lassign $key net x
+        strap $x {*}$ys
+    }
+    foreach joint $joints {
+        lassign $joint net x y
+        cut2 $x $y
+    }
+
+    # ports on the first spine of each net
+    set index 1
+    foreach net $ports {
+        foreach key [dict keys $ends] {
+            lassign $key name x
+            if {$name ne $net} continue
+            set yl [lindex [lsort -real [dict get $ends $key]] 0]
+            box values [um [expr {$x - 0.3}]] [um [expr {$yl - 0.3}]] [um [expr {$x + 0.3}]] [um [expr {$yl + 0.3}]]
+            label $net c metal3
+            port make $index
+            break
+        }
+        incr index
+    }
+}
+
+proc new_cell {name} {
+    global joints reach spines straps tracks ybase last_well
+    unset -nocomplain last_well
+    load $name
+    set joints {}
+    set reach {}
+    set spines {}
+    set straps {}
+    set tracks {}
+    set ybase 0
+}
+
+proc spine_columns {xhalf left right} {
+    global spines spine_pitch
+    set i 0
+    foreach net $left {
+        dict lappend spines $net [expr {-$xhalf - 2 - $i * $spine_pitch}]
+        incr i
+    }
+    set i 0
+    foreach net $right {
+        dict lappend spines $net [expr {$xhalf + 2 + $i * $spine_pitch}]
+        incr i
+    }
+}
+
+proc widest {rows} {
+    set xhalf 0
+    foreach row $rows {
+        lassign $row name type l units sdnets gatenets bulk below
+        set gap [expr {$below eq "1" ? 1.5 : 1.0}]
+        set xhalf [expr {max($xhalf, [row_width $l $units $gap] / 2)}]
+    }
+    expr {ceil($xhalf) + 1}
+}
+
+proc draw_ota {} {
+    global tail tailcas pair load ctl pcas ncas fold tracks straps out
+
+    new_cell gs_ota
+
+    lassign $fold n nf w l
+    set p [list $nf foldp vbn vss $w]
+    set q [list $nf foldn vbn vss $w]
+    set fold_a [with_dummies [mirrored [alternate $p $q [expr {$n / 2}]]] $w]
+    set fold_b [swapped $fold_a $p $q]
+    set rows [list [list fold_b nfet $l $fold_b {foldp vss foldn} vbn vss]]
+    lappend rows [list fold_a nfet $l $fold_a {foldp vss foldn} vbn vss]
+
+    lassign $ncas n nf w l
+    set units [interleave [list $nf outp vbnc foldp $w] [list $nf outn vbnc foldn $w] $n]
+    lappend rows [list ncas nfet $l [with_dummies $units $w] {foldp outp outn foldn} vbnc vss]
+
+    lassign $pcas n nf w l
+    set units [interleave [list $nf outp vbpc loadp $w] [list $nf outn vbpc loadn $w] $n]
+    lappend rows [list pcas pfet $l [with_dummies $units $w] {loadp outp outn loadn} vbpc vdd]
+
+    # vctl parts in the middle of both load rows
+    lassign $ctl nc nf w
+    set cp [list $nf loadp vctl vdd $w]
+    set cn [list $nf loadn vctl vdd $w]
+    lassign $load n nf w l
+    set lp [list $nf loadp vctl0 vdd $w]
+    set ln [list $nf loadn vctl0 vdd $w]
+    set half [concat [alternate $lp $ln [expr {$n / 2}]] [lrepeat [expr {$nc / 2}] $cp]]
+    set load_a [with_dummies [mirrored $half] $w]
+    set load_b [swapped [swapped $load_a $lp $ln] $cp $cn]
+    lappend rows [list load_b pfet $l $load_b {loadp vdd loadn} {vctl0 vctl} vdd]
+    lappend rows [list load_a pfet $l $load_a {loadp vdd loadn} {vctl0 vctl} vdd]
+
+    # common-centroid quad of the input pair in a well of its own
+    lassign $pair n nf w l
+    set units [mirrored [alternate [list $nf foldn inp tail $w] [list $nf foldp inn tail $w] $n]]
+    lappend rows [list pair pfet $l [with_dummies $units $w] {foldp tail foldn} {inp inn} tail]
+
+    lassign $tailcas n nf w l
+    set units [lrepeat $n [list $nf tail vbpc tailc $w]]
+    lappend rows [list tailcas pfet $l [with_dummies $units $w] {tailc tail} vbpc vdd]
+
+    lassign $tail n nf w l
+    set units [lrepeat $n [list $nf tailc vbp vdd $w]]
+    lappend rows [list tail pfet $l [with_dummies $units $w] {vdd tailc} vbp vdd]
+
+    spine_columns [widest $rows] \
+        {vdd vss outp loadp foldp inp vbp vbpc vctl0} \
+        {vdd vss outn loadn foldn inn vbn vbnc vctl}
+    dict set straps tail 2
+    dict set straps tailc -2
+
+    foreach row $rows {
+        place_row {*}$row
+    }
+
+    # tail strap from the tail cascode drains to the pair's sources and well
+    strap 2 [dict get $tracks tailcas tail] [dict get $tracks pair tail] [dict get $tracks pair tap]
+    cut2 2 [dict get $tracks tailcas tail]
+    cut2 2 [dict get $tracks pair tail]
+    cut2 2 [dict get $tracks pair tap]
+
+    # tail source drains to the tail cascode sources
+    strap -2 [dict get $tracks tailcas tailc] [dict get $tracks tail tailc]
+    cut2 -2 [dict get $tracks tailcas tailc]
+    cut2 -2 [dict get $tracks tail tailc]
+
+    draw_spines {vdd vss inp inn outp outn vctl vctl0 vbp vbpc vbn vbnc}
+    gds write $out/gs_ota.gds
+}
+
+# both plates go down on metal4 to metal3 spines; the generator puts the bottom
+# plate's via3 on the east side, so the n side is flipped to mirror the p side
+proc mim_plan {w x top bottom} {
+    global spines
+    set flip [expr {$x < 0 ? 1 : -1}]
+    dict lappend spines $top [expr {$x - $flip * 0.73}]
+    dict lappend spines $bottom [expr {$x + $flip * ($w / 2.0 + 0.67)}]
+}
+
+proc mim_place {w x y top bottom} {
+    global reach
+    set flip [expr {$x < 0 ? 1 : -1}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    place $cell $x $y [expr {$flip < 0 ? "h" : ""}]
+    set ylow [expr {$y - $w / 2.0 - 2}]
+    set xt [expr {$x - $flip * 0.73}]
+    set xb [expr {$x + $flip * ($w / 2.0 + 0.67)}]
+    rect m4 [expr {$xt - 0.3}] [expr {$ylow - 0.25}] [expr {$xt + 0.3}] $y
+    rect m4 [expr {$xb - 0.24}] [expr {$ylow - 0.25}] [expr {$xb + 0.24}] $y
+    cut3 $xt $ylow
+    cut3 $xb $ylow
+    lappend reach [list $top $xt $ylow] [list $bottom $xb $ylow]
+}
+
+proc draw_cmfb {} {
+    global switch cswitch small sense refresh out
+
+    new_cell gs_cmfb
+
+    # both sides alike; the p side uses refp1, refp2 and outp
+    set rows {}
+    foreach side {p n} {
+        set units {}
+        foreach {gate net ref} [list c1 vcmo ref${side}1 c1 vctl0 ref${side}2 c2 out$side ref${side}1 c2 vctl ref${side}2] {
+            lassign [expr {$net in {vctl vctl0} ? $cswitch : $switch}] n nf w l
+            lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
+        }
+        lappend rows [list nswitch_$side nfet $l $units \
+            [list ref${side}1 vcmo out$side vctl vctl0 ref${side}2] {c1 c2} vss 1]
+    }
+    foreach side {p n} {
+        set units {}
+        foreach {gate net ref} [list c1b vcmo ref${side}1 c1b vctl0 ref${side}2 c2b out$side ref${side}1 c2b vctl ref${side}2] {
+            lassign [expr {$net in {vctl vctl0} ? $cswitch : $switch}] n nf w l
+            lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
+        }
+        lappend rows [list pswitch_$side pfet $l $units \
+            [list ref${side}1 vcmo out$side vctl vctl0 ref${side}2] {c1b c2b} vdd 1]
+    }
+
+    # power-down inverter and clamps
+    lassign $small n nf w l
+    set rows [linsert $rows 0 [list pdn nfet $l [list [list $nf pdb pd vss $w]] {vss pdb} pd vss 1]]
+    set units [list [list $nf pdb pd vdd $w] [list $nf vctl pdb vdd $w] \
+        [list $nf outp pdb vdd $w] [list $nf outn pdb vdd $w]]
+    lappend rows [list pdp pfet $l $units {vdd pdb vctl outp outn} {pd pdb} vdd 1]
+
+    # Cr outside, Cc inside, mirrored about the middle
+    set xc [expr {1 + $sense / 2.0 + 0.93}]
+    set xr [expr {$xc + $sense / 2.0 + 0.93 + 2 + $refresh / 2.0 + 0.93}]
+    set caps [list \
+        [list $refresh -$xr refp2 refp1] [list $sense -$xc vctl outp] \
+        [list $sense $xc vctl outn] [list $refresh $xr refn2 refn1]]
+    foreach cap $caps {
+        mim_plan {*}$cap
+    }
+    set xhalf [expr {$xr + $refresh / 2.0 + 1.5}]
+    spine_columns $xhalf {vdd vss vcmo c1 c1b pd pdb} {vdd vss vctl0 c2 c2b}
+
+    foreach row $rows {
+        place_row {*}$row
+    }
+
+    global ybase
+    set ycap [expr {$ybase + 3 + $refresh / 2.0}]
+    foreach cap $caps {
+        lassign $cap w x top bottom
+        mim_place $w $x [expr {$ycap - ($refresh - $w) / 2.0}] $top $bottom
+    }
+
+    draw_spines {vdd vss outp outn vctl vcmo vctl0 c1 c1b c2 c2b pd}
+    gds write $out/gs_cmfb.gds
+}
+
+set cells {}
+if {[catch {
+    draw_ota
+    draw_cmfb
+} message]} {
+    puts stderr "draw.tcl: $message"
+    puts stderr $errorInfo
+    exit 1
+}
+exit 0

@@ -30,7 +30,8 @@ build/rtl/gs_sequencer.sp: build/rtl/gs_sequencer.v flow/spice_netlist.py | venv
 # gs_ota and gs_cmfb drawn from the kit's device generators into build/layout
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl \
+	  </dev/null >build/layout/draw.log 2>&1 || { cat build/layout/draw.log; exit 1; }
 
 # the pending list is printed whatever the verdict, then make fails if a run failed
 test: pytest

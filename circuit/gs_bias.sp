@@ -39,8 +39,9 @@ xmpnbc vbnc vbpc pe vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 nf=1 ad=0.3625 as=0.3
 * vbn reference, one folding finger at 0.75 uA from three tail fingers
 xmnref nb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnrefc vbn vbnc nb vss sky130_fd_pr__nfet_01v8 w=6.75 l=1 nf=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
-xmpnref1 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xmpnref1 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmpnref2 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmpnref3 pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmpnrefc1 vbn vbpc pc vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmpnrefc2 vbn vbpc pc vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
@@ -51,7 +52,8 @@ xmrin rfold vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9
 xmrfold rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmrcasn vctl0 vbnc rfold vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmrcasp vctl0 vbpc rload vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmrload rload vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xmrload1 rload vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmrload2 rload vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * cm ladder, 20 equal segments; vcmi two up from vss, vcmo at the middle
 xmlsw ltop pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

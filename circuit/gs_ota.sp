@@ -1,17 +1,29 @@
 * gs_ota: folded-cascode ota with pmos input pair
 .subckt gs_ota vdd vss inp inn outp outn vctl vctl0 vbp vbpc vbn vbnc
 
-* tail, 20 fingers of 1.25/5 at 0.25 uA each as in the bias mirrors; two fingers an instance keep the total width in the bin of the finger
-xmtail1 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail2 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail3 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail4 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail5 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail6 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail7 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail8 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail9 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmtail10 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+* tail, 20 fingers of 1.25/5 at 0.25 uA each as in the bias mirrors
+* one finger an instance, as the layout extracts, because the kit's model gives an nf=2 device
+* 1 to 1.5% more or less current than two single fingers, which the replica would not follow
+xmtail1 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail2 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail3 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail4 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail5 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail6 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail7 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail8 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail9 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail10 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail11 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail12 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail13 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail14 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail15 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail16 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail17 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail18 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail19 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmtail20 tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * tail cascode, same fingers and density as the output cascodes so it can share vbpc
 xmtailc1 tail vbpc tailc vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmtailc2 tail vbpc tailc vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -78,25 +90,45 @@ xmcasp_n9 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as
 xmcasp_n10 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * loads, 20 fingers of 1.25/5 a side, 16 at vctl0 and 4 at vctl
-xmloadp1 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadp2 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadp3 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadp4 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadp5 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadp6 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadp7 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadp8 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmctlp1 loadp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmctlp2 loadp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn1 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn2 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn3 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn4 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn5 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn6 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn7 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmloadn8 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmctln1 loadn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmctln2 loadn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xmloadp1 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp2 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp3 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp4 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp5 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp6 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp7 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp8 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp9 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp10 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp11 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp12 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp13 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp14 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp15 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadp16 loadp vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctlp1 loadp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctlp2 loadp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctlp3 loadp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctlp4 loadp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn1 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn2 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn3 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn4 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn5 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn6 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn7 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn8 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn9 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn10 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn11 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn12 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn13 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn14 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn15 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmloadn16 loadn vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctln1 loadn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctln2 loadn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctln3 loadn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmctln4 loadn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 .ends gs_ota

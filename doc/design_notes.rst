@@ -69,9 +69,91 @@ the loop bench undisturbed, and the noise bench sets it to 1 before
 ``.noise``. Only the output spectrum is used, referred to the input by the
 nominal gain of 4.
 
+Settling at slow and hot
+------------------------
+
+The first cut settled the 1 V step in 4.20 us at ss, 1.62 V, 70 C (ss_hot),
+against 4 us, because the weak-inversion pair loses gm/ID as 1/T and the
+locked ss corner was cold. The step is almost all linear settling, with a time
+constant of 0.57 us at ss_hot and only about 0.1 us of slewing. The aim was
+3.6 us at every corner on the schematic, which leaves room for the wiring of
+the drawn core. The attempts below were made on the settle bench at ss_hot,
+schematic, with the 1 V step's settled value (vod_final_v, 0.25 V in) as the
+measure of the large-signal gain there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - settle_us at ss_hot
+     - vod_final_v at ss_hot
+     - Result
+   * - First cut: tail 16 fingers (4 uA), folding 8 of 2.5/10 a side, loads
+       16 of 1.25/5
+     - 4.19
+     - 0.99511 (gain 3.980)
+     - missed settle
+   * - Every OTA group and the replica scaled by 1.25 in finger count, so
+       per-finger current and vdsat stay: tail 20, folding 10, loads 20
+       (16 at vctl0, 4 at vctl), cascodes 10 and 45/1, replica at 1/10
+     - 3.44
+     - 0.99503 (3.980)
+     - settle met, but no headroom gained at the step
+   * - The same with folding fingers of 5/10 and load fingers of 2.5/5,
+       which lowers their vdsat
+     - 3.50
+     - 0.99612 (3.984)
+     - better, but the unchanged vbnc still gave the folding source 0.12 V
+       above its vdsat and starved the nmos cascode at the low output
+   * - Wide fingers, and the vbnc diode 0.7/20 instead of 0.5/20; 1.0/20 and
+       1.5/20 went too far (0.99309, 0.99238), and a wider vbpc diode
+       (0.6 to 1.7 um) pushed the loads out of saturation
+     - 3.48
+     - 0.99752 (3.990)
+     - met, but the wide load fingers doubled the gate load on vctl and
+       lowered vctl0, and wake_vocm at ss rose from 0.84 to 8.7 mV (stage
+       bench)
+   * - Kept: loads back to 1.25/5 fingers, folding 5/10, vbnc diode 0.7/20
+     - 3.44
+     - 0.99632 (3.985)
+     - met; wake_vocm 4.8 mV at ss
+   
+The current is the price. The active current at tt rose from 15.3 to
+18.25 uA (stage bench, tt), above the 18 uA aimed at, with 8.7% margin to the
+idd row. Finger counts come in steps of a quarter of the first cut, so the
+next step down (1.125 times) would not have settled in 3.6 us. The OTA part of
+the noise estimate rose from 81.4 to 88.0 uV with the wider folding sources
+(noise bench, tt).
+
+An odd load count in the first sweep left 18 of the 20 load fingers in the
+netlist. The CMFB then had to make up 10% of the branch current, vctl sat
+0.1 V off vctl0 and the output common mode fell by 80 mV, which looked like a
+loss of headroom. The counts were made even (16 and 4).
+
+Common-mode step between the phases
+-----------------------------------
+
+The output common mode stepped by about 40 mV between phase 2 and phase 1
+(stage bench, tt). When phase 2 ends, the switches that join Cr to vctl
+release their channel charge, and at vctl (0.45 to 0.9 V) only the nfet
+conducts, so about 3.7 fC a switch lands on the 0.2 pF of Cc. Half-size
+dummies at vctl, clocked in antiphase, brought the step to between -10 and
++7 mV, but the sampled common mode at ff moved to +8.2 mV from vdd/2, out of
+the 5 mV aimed at. The dummies take back the charge at the end of phase 2 and
+return it to vctl at the start of the next one, so they cannot remove the
+error of the charge balance per period, and they add to it.
+
+The switches on the vctl and vctl0 side of Cr were then narrowed from 8 um
+to 1 um without dummies. They pass 0.45 to 0.9 V, where a 1 um nfet is a few
+kOhm against a time constant set by 80 fF, and they are not in the mid-rail
+switch_ron row, whose path (outp to vcmo) keeps its 8 um switches. The step
+is now -2.0, 0.5, 0.4 and -5.1 mV and the sampled common mode 0.5, 0.2, 1.0
+and 3.3 mV from vdd/2 at tt, ss, ss_hot and ff (stage bench, schematic).
+
 Open figures
 ------------
 
-The stretch noise row is missed: 116 uVrms against 100 uVrms at tt, of which
-81 uV is the OTA's and 83 uV the sampled kT/C (noise bench, tt). The OTA part
-is above the 51 uV of the budget. No attempt to lower it has been made yet.
+The stretch noise row is missed: 121.3 uVrms against 100 uVrms at tt, of
+which 88.0 uV is the OTA's and 83.5 uV the sampled kT/C (noise bench, tt,
+schematic). The OTA part is above the 51 uV of the budget. No attempt to lower
+it has been made yet.

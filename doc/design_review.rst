@@ -4,7 +4,10 @@ Design review
 The plan of the macro was reviewed before design work by reviewers who had the
 requirements and the plan only. Each finding was worked through by hand with
 numbers; none was simulated at review time. The plan carries every fix below. A
-second reading of the plan later added case W1.
+second reading of the plan later added case W1. The first cut was then read as
+netlists and waveforms and run at crossings that CI did not run (cases FC1 to
+FC7), and the plan of the work after it was read against the landed circuit
+(cases NW1 to NW6).
 
 The last column names the bench, row or run that covers each case. "Now" means
 that the bench exists and runs in CI; "later" means that the part it needs is
@@ -129,3 +132,97 @@ not built yet and the case stands in ``signoff/pending``.
        wake figures.
      - Now: stage bench, ``wake1_*`` and ``wake2_*`` with the worse as the
        row figure.
+   * - FC1
+     - The settling missed at ss, 1.62 V, 70 C (4.20 us, schematic), a
+       corner that CI did not run, because the weak-inversion pair loses
+       gm/ID as 1/T.
+     - serious
+     - Corner ss_hot joined the rows. Tail, folding sources, loads and
+       cascodes have 1.25 times the fingers at the same current a finger,
+       so the step settles in 3.44 us at ss_hot on the schematic.
+     - Now: settle row at tt, ss, ss_hot and ff on the extracted core, and
+       the project's own row ``settle_mismatch`` (30 samples at tt).
+   * - FC2
+     - The 1 V step settled to a gain of 3.980 at ss_hot, where the output
+       stacks compress, and a faster OTA bought with current would spend
+       that headroom.
+     - moderate
+     - Folding fingers of 5/10 (lower vdsat) and a vbnc diode of 0.7/20 that
+       hands the freed headroom to the nmos cascode.
+     - Now: the stage bench prints ``gain_step`` at every corner, held by
+       the project's own row ``gain_step`` (3.98 to 4.02).
+   * - FC3
+     - The output common mode stepped by 43 mV between the phases, from the
+       channel charge of the 8 um refresh switches at vctl.
+     - moderate
+     - The switches on the vctl and vctl0 side of Cr are 1 um. The mid-rail
+       switches of the refresh path keep 8 um for switch_ron. Half-size
+       dummies were tried and dropped (design notes).
+     - Now: the stage bench prints ``vocm_step_mv``, and the project's own
+       row ``vocm_sampled`` holds the sampled common mode within 5 mV of
+       vdd/2 at every corner.
+   * - FC4
+     - After pd falls the outputs dip and a hold of 2 misses wake_vocm.
+     - moderate
+     - None in the circuit. The hold is a parameter of the stage bench.
+     - Now: ``make wake-holds`` writes the wake errors for holds of 1 to 4 at
+       every corner into ``doc/wake_holds.rst``.
+   * - FC5
+     - ipd_na averaged only the first sleep.
+     - minor
+     - ipd_na is the worse of the two sleeps.
+     - Now: stage bench (``ipd1_na``, ``ipd2_na``), ipd row at ff.
+   * - FC6
+     - 30 samples gave an offset sigma of 2.27 mV and 100 samples 2.00 mV.
+     - minor
+     - None.
+     - Now: offset row (30 samples). ``make mismatch`` runs 300 samples,
+       recorded in ``doc/mismatch.rst``.
+   * - FC7
+     - ``make test`` on a fresh machine stopped without pytest.
+     - minor
+     - The Makefile builds ``build/venv`` from ``requirements.txt`` as a
+       prerequisite of ``make`` and ``make test``.
+     - Now: ``.ci/run`` calls ``make`` and ``make test`` in a clean clone
+       with an empty HOME.
+   * - NW1
+     - Once gs_ota is drawn, a fault patched into its schematic changes no
+       figure.
+     - serious
+     - Faults in drawn cells patch the layout script and redraw. The model
+       fault goes into gs_bias, which stays schematic.
+     - Now: fault ``layout_tail_via`` (LVS in core). Later: fault model.
+   * - NW2
+     - With a hold of 4 the stage bench's fixed schedule put the second sleep
+       inside the reference conversions.
+     - serious
+     - The bench times the schedule from ready through its ``hold``
+       parameter, and its post refuses a reference window that overlaps pd
+       high or an input change.
+     - Now: stage bench tests (``tests/test_stage.py``) and the wake-hold
+       sweep.
+   * - NW3
+     - With the model's noise on, the sequencer bench's wake check fails for
+       about 5% of seeds.
+     - serious
+     - The sequencer bench runs the model without noise and checks exact
+       values.
+     - Later: seq_bench.
+   * - NW4
+     - A tiny or negative agree_mv reads as a missing unit prefix or meets
+       the row by its sign.
+     - serious
+     - The model bench prints the magnitude and lists it in ``as_printed``.
+     - Later: model_agree.
+   * - NW5
+     - 3.6 us at ss_hot needs about 17% more current, which spends the
+       headroom of FC2.
+     - moderate
+     - 25% more current with wider folding sources, idd 18.25 uA at tt.
+     - Now: settle row at ss_hot, idd row at tt.
+   * - NW6
+     - The OTA's closed-loop noise scales with its noise factor over beta and
+       the load, so more current does not lower it.
+     - moderate
+     - Attempts on the folding and load devices, still to be made.
+     - Later: noise stretch row, listed in ``signoff/pending``.

@@ -11,7 +11,8 @@ set ncas    {5 1 9 1}
 set fold    {10 1 5 10}
 
 # gs_cmfb groups: units a device, fingers a unit, finger width, length
-set switch  {2 1 4 0.15}
+set switch  {2 1 5 0.15}
+set pswitch {2 1 3 0.15}
 set cswitch {1 1 1 0.15}
 set small   {1 1 0.42 1}
 set sense   6.92
@@ -423,7 +424,7 @@ proc mim_place {w x y top bottom} {
 }
 
 proc draw_cmfb {} {
-    global switch cswitch small sense refresh out
+    global switch pswitch cswitch small sense refresh out
 
     new_cell gs_cmfb
 
@@ -441,7 +442,7 @@ proc draw_cmfb {} {
     foreach side {p n} {
         set units {}
         foreach {gate net ref} [list c1b vcmo ref${side}1 c1b vctl0 ref${side}2 c2b out$side ref${side}1 c2b vctl ref${side}2] {
-            lassign [expr {$net in {vctl vctl0} ? $cswitch : $switch}] n nf w l
+            lassign [expr {$net in {vctl vctl0} ? $cswitch : $pswitch}] n nf w l
             lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
         }
         lappend rows [list pswitch_$side pfet $l $units \

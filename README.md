@@ -96,26 +96,39 @@ The rows not met yet, and the parts not built yet, are listed in
 | clk | input | phi1 |
 | rst_n | input | asynchronous reset, active low |
 | sleep | input | high sets pd and cfrst and clears ready at once, without a clock |
-| cycles[1:0] | input | reset hold after pd falls, cycles + 1 clock edges (1 to 4); the accuracy at ready needs a hold of 3 or more |
+| cycles[1:0] | input | reset hold after pd falls, cycles + 1 clock edges (1 to 4); the accuracy at ready needs a hold of 3 or more (see `doc/wake_holds.rst`) |
 | pd, cfrst | output | to gs_stage, registered |
 | ready | output | rises on the edge where cfrst falls |
 
 ## Use
 
-`make` synthesises the sequencer with Yosys into a SPICE netlist of kit cells,
-then runs the whole-circuit stage bench at tt and prints its figures.
+`make` builds the project's Python environment in `build/venv` (numpy, scipy
+and pytest, from `requirements.txt`), synthesises the sequencer with Yosys into
+a SPICE netlist of kit cells, and draws gs_ota and gs_cmfb with Magic into
+`build/layout`.
 
-`make test` runs the pytest tests of the extractors in `gainstage/`, then
-`signoff run` on every configuration in `signoff/`, then prints
-`signoff/pending`. It fails when any sign-off run fails.
+`make test` runs the pytest tests of the extractors in `gainstage/` and of the
+sweep scripts, then `signoff run` on every configuration in `signoff/`, then
+prints `signoff/pending`. It fails when any sign-off run fails.
 
-`.ci/run` installs what the project uses and calls `make rtl` and `make test`.
+`.ci/run` installs the system packages that the project uses and calls `make`
+and `make test`.
+
+Sweeps too long for CI are make targets. Each writes its table into `doc/`,
+failures included.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | settle, loop and switch at the crossings of supply, temperature, skewed process and passives | `doc/crossings.rst` |
+| `make mismatch` | 300 mismatch samples of offset and 30 of the stage bench at tt | `doc/mismatch.rst` |
+| `make wake-holds` | the stage bench with reset holds of 1 to 4 at every corner | `doc/wake_holds.rst` |
 
 ## Requirements
 
-- ngspice (45 is used here) and Yosys with the sky130 kit under `$PDK_ROOT`
-  (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
-- Python 3 with numpy, scipy and pytest.
+- ngspice (45 is used here), Yosys, Magic, netgen and KLayout, with the sky130
+  kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
+- Python 3 with the venv module. `make` installs numpy, scipy and pytest into
+  `build/venv`.
 - `signoff`, the project's sign-off command, installed on the machine. It runs
   every bench at every corner of `signoff/gainstage.toml` and judges each
   figure against the rows of `signoff/gainstage.limits.toml`. Only a last line
@@ -130,7 +143,9 @@ then runs the whole-circuit stage bench at tt and prints its figures.
 | `bench/` | ngspice decks of the benches |
 | `rtl/` | the sequencer in SystemVerilog |
 | `flow/` | the Yosys script and the netlist writer for the synthesised sequencer |
+| `layout/` | the Magic script that draws gs_ota and gs_cmfb, and the script of their pictures |
+| `tools/` | the sweeps outside CI and the configuration of their extra corners |
 | `gainstage/` | Python extractors called by the benches |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, its rows and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations (the macro, and the drawn core alone), rows and the pending list |
+| `doc/` | design review, design notes, sweep tables and layout pictures |

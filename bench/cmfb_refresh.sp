@@ -58,7 +58,7 @@ set num_threads=1
 save v(vctl) v(vctl0) v(outp) v(outn) v(vcmo)
 tran 10n 300u
 
-* a uniform 10 ns grid, so that index n is the time n*10 ns and no measure prints its helpers
+* a uniform 10 ns grid, so that index n is the time n*10 ns and no measure prints its intermediate vectors
 linearize v(vctl) v(vctl0) v(outp) v(outn) v(vcmo)
 let vctl = v(vctl)
 

@@ -150,6 +150,29 @@ switch_ron row, whose path (outp to vcmo) keeps its 8 um switches. The step
 is now -2.0, 0.5, 0.4 and -5.1 mV and the sampled common mode 0.5, 0.2, 1.0
 and 3.3 mV from vdd/2 at tt, ss, ss_hot and ff (stage bench, schematic).
 
+Two fingers in one instance against two instances
+-------------------------------------------------
+
+With gs_ota and gs_cmfb extracted, the sampled common mode moved to -5.1 mV at
+ss and +9.1 mV at ff (stage bench, extracted core), against 0.2 and 3.3 mV on
+the schematic, and switch_ron rose from 9.94 to 10.33 kOhm at ss. Swapping the
+extracted and schematic cells one at a time in a short common-mode deck put the
+common-mode error on the extracted OTA, where vctl settled 3 mV above vctl0 at
+ff and 5.4 mV below it at ss. The layout extracts every finger as a device of
+its own, and the kit's model gives a pfet of w = 2.5 um, l = 5 um, nf = 2
+1.5% more current at ss and 1% less at ff than two single fingers of 1.25 um
+(operating-point run, 0.25 V of source-drain voltage). The replica's load was
+still an nf = 2 device, so it no longer matched the drawn loads. The tail, the
+loads, the replica's load and the vbn reference's source are now written as
+single-finger instances, as the layout extracts them, and the refresh-path
+switches of gs_cmfb are pairs of single fingers. The same cause made
+switch_ron read 4% high on the extracted switches, so their nfets were widened
+from 4 to 5 um a finger (8.2 kOhm at ss, extracted). The wider switches and the
+extraction still left +5.65 mV at ff, and the pfet fingers of the mid-rail
+refresh switches were narrowed to 3 um, which balances the channel charge left
+on Cr. A short common-mode deck on the extracted core then gave 0.1, -1.4,
+-1.2 and 2.8 mV at tt, ss, ss_hot and ff.
+
 Open figures
 ------------
 

@@ -139,7 +139,8 @@ not built yet and the case stands in ``signoff/pending``.
      - serious
      - Corner ss_hot joined the rows. Tail, folding sources, loads and
        cascodes have 1.25 times the fingers at the same current a finger,
-       so the step settles in 3.44 us at ss_hot on the schematic.
+       so the step settles in 3.44 us at ss_hot on the schematic and in
+       3.62 us with gs_ota and gs_cmfb extracted.
      - Now: settle row at tt, ss, ss_hot and ff on the extracted core, and
        the project's own row ``settle_mismatch`` (30 samples at tt).
    * - FC2
@@ -156,8 +157,9 @@ not built yet and the case stands in ``signoff/pending``.
        channel charge of the 8 um refresh switches at vctl.
      - moderate
      - The switches on the vctl and vctl0 side of Cr are 1 um. The mid-rail
-       switches of the refresh path keep 8 um for switch_ron. Half-size
-       dummies were tried and dropped (design notes).
+       switches of the refresh path are two fingers of 5 um (nfet) and 3 um
+       (pfet), which holds switch_ron and balances the charge left on Cr.
+       Half-size dummies were tried and dropped (design notes).
      - Now: the stage bench prints ``vocm_step_mv``, and the project's own
        row ``vocm_sampled`` holds the sampled common mode within 5 mV of
        vdd/2 at every corner.

@@ -41,36 +41,69 @@ samples at the end of phase 2.
 
 ## Results
 
-Every figure below comes from a simulation of the transistor schematic (no
-layout has been extracted yet), made by
-`signoff sim signoff/gainstage.toml BENCH --corner C` with the bench and corner
-named in the table. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
-(1.98 V, 70 C).
+The figures below come from `signoff run signoff/gainstage.toml` (run by
+`make test`) in a clean clone. In every bench gs_ota and gs_cmfb are their
+layouts, extracted with capacitance only, and the other blocks (gs_bias,
+gs_phase, gs_switch, gs_caps and the sequencer's cells) are their transistor
+schematics with estimated wire loads. signoff labels the rows "met on the
+schematic" because the configuration still holds schematic blocks. Corners are
+tt (1.8 V, 27 C), ss (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff (1.98 V,
+70 C), with the passives high at ss and ss_hot and low at ff.
 
-| Row (specification) | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Closed-loop gain | 3.98 to 4.02 V/V | 3.9954 | 3.9954 | 3.9948 | stage |
-| Active current, reference excluded | 20 uA at tt | 15.26 | 15.00 | 15.56 | stage |
-| Power-down current, macro alone | 100 nA at ff | 0.12 | 0.076 | 4.5 | stage |
-| Release of power-down to ready | 50 us | 30.0 | 30.0 | 30.0 | stage |
-| Differential error at ready | 0.1 % | 0.0027 | 0.0042 | 0.00077 | stage |
-| Common-mode error at ready | 10 mV | 1.9 | 0.84 | 1.2 | stage |
-| Settling of the 1 V step to 0.1 % | 4 us | 3.63 | 3.88 | 3.40 | settle |
-| Least folding current, % of quiescent | 20 % | 34.6 | 41.0 | 31.1 | settle |
-| Phase margin, differential loop | 60 deg | 89.5 | 90.2 | 89.4 | loop |
-| Phase margin, CMFB loop | 50 deg | 87.8 | 87.8 | 87.7 | loop |
-| THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -91.3 | | | thd |
-| Offset sigma, input-referred, 30 samples | 3 mV | 2.27 | | | offset |
-| Noise estimate, input-referred (stretch) | 100 uVrms at tt | 116.5, missed | | | noise |
-| Mid-rail switch resistance at vdd/2 (own row, design review) | 10 kOhm | 1.02 | 9.94 | 0.33 | switch |
+| Row (specification) | Limit | tt | ss | ss_hot | ff | Bench |
+|---|---|---|---|---|---|---|
+| Closed-loop gain | 3.98 to 4.02 V/V | 3.9947 | 3.9950 | 3.9948 | 3.9941 | stage |
+| Active current, reference excluded | 20 uA at tt | 18.26 | 17.89 | 17.98 | 18.67 | stage |
+| Power-down current, macro alone | 100 nA at ff | 1.8 | 1.5 | 2.1 | 7.6 | stage |
+| Release of power-down to ready | 50 us | 30.0 | 30.0 | 30.0 | 30.0 | stage |
+| Differential error at ready | 0.1 % | 0.0061 | 0.0033 | 0.021 | 0.0038 | stage |
+| Common-mode error at ready | 10 mV | 6.9 | 7.7 | 7.0 | 4.2 | stage |
+| Settling of the 1 V step to 0.1 % | 4 us | 3.07 | 3.31 | 3.62 | 2.88 | settle |
+| Least folding current, % of quiescent | 20 % | 39.6 | 43.3 | 47.9 | 40.3 | settle |
+| Phase margin, differential loop | 60 deg | 89.3 | 90.1 | 89.6 | 89.1 | loop |
+| Phase margin, CMFB loop | 50 deg | 89.1 | 89.2 | 89.6 | 89.1 | loop |
+| THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -92.4 | | | | thd |
+| Offset sigma, input-referred, 30 samples | 3 mV | 2.38 | | | | offset |
+| Noise estimate, input-referred (stretch) | 100 uVrms at tt | 119.8, missed | | | | noise |
 
-The wake-up figures are the worse of two wake-ups in one run, the first from
-the operating point asleep and the second after a burst and a 53 us sleep,
-both with a reset hold of 3 cycles. The noise figure is an estimate from
-`.noise` in the phase 2 state plus the sampled kT/C, because ngspice has no
-periodic noise analysis and its devices are silent in transient. At tt the
-OTA gives 81.4 uV of it and the kT/C 83.3 uV. The offset run uses 30 fixed-seed
-mismatch samples (range -7.0 to 3.0 mV).
+The project's own rows, from the same run:
+
+| Row (project) | Limit | tt | ss | ss_hot | ff | Bench |
+|---|---|---|---|---|---|---|
+| Mid-rail switch resistance at vdd/2 | 10 kOhm | 0.83 | 8.31 | 3.31 | 0.32 | switch |
+| Gain at the 1 V step (the burst) | 3.98 to 4.02 V/V | 3.9938 | 3.9919 | 3.9846 | 3.9935 | stage |
+| Sampled output common mode against vdd/2 | -5 to 5 mV | 0.31 | -1.25 | -1.07 | 3.07 | stage |
+| Settling, every one of 30 mismatch samples | 4 us | 2.89 to 3.28 | | | | settle |
+| Least folding current, every one of 30 samples | 20 % | 37.2 to 43.5 | | | | settle |
+
+The stage bench also prints the common-mode step between the phases
+(`vocm_step_mv`: 0.5, 2.3, 2.7 and -1.1 mV at tt, ss, ss_hot and ff). The
+wake-up figures are the worse of two wake-ups in one run, the first from the
+operating point asleep and the second after a burst and a 53 us sleep, both
+with a reset hold of 3 cycles. The noise figure is an estimate from `.noise` in
+the phase 2 state plus the sampled kT/C, because ngspice has no periodic noise
+analysis and its devices are silent in transient. At tt the OTA gives 85.8 uV
+of it and the kT/C 83.7 uV. The offset run uses 30 fixed-seed mismatch samples
+(range -6.0 to 5.3 mV).
+
+The drawn core is signed off on its own by `signoff run signoff/core.toml`
+(SIGNOFF PASS): Magic and KLayout DRC clean, netgen LVS matched, and three rows
+on each cell alone with its extracted layout.
+
+| Row (core) | Limit | tt | ss | ss_hot | ff | Bench |
+|---|---|---|---|---|---|---|
+| gs_ota open-loop gain, phase 2 load | 70 dB | 73.9 | 74.7 | 74.6 | 73.1 | ota_open_loop |
+| gs_cmfb settled vctl error | -5 to 5 mV | -1.87 | -1.44 | -1.71 | -2.53 | cmfb_refresh |
+| gs_cmfb share of the error left after one refresh | 0.5 | 0.389 | 0.377 | 0.368 | 0.397 | cmfb_refresh |
+
+| Cell | Area | Picture |
+|---|---|---|
+| gs_ota | 12106 um2 | `doc/gs_ota_layout.png` |
+| gs_cmfb | 5466 um2 | `doc/gs_cmfb_layout.png` |
+
+Crossings of supply, temperature, skewed process and passives, the 300-sample
+offset run and the wake-hold sweep are in `doc/crossings.rst`,
+`doc/mismatch.rst` and `doc/wake_holds.rst`.
 
 The rows not met yet, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints after every run.

@@ -428,25 +428,19 @@ proc draw_cmfb {} {
 
     new_cell gs_cmfb
 
-    # both sides alike; the p side uses refp1, refp2 and outp
+    # both sides alike; the p side uses refp1, refp2 and outp; nfets first, then pfets
     set rows {}
-    foreach side {p n} {
-        set units {}
-        foreach {gate net ref} [list c1 vcmo ref${side}1 c1 vctl0 ref${side}2 c2 out$side ref${side}1 c2 vctl ref${side}2] {
-            lassign [expr {$net in {vctl vctl0} ? $cswitch : $switch}] n nf w l
-            lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
+    foreach {type g1 g2 size rail} [list nfet c1 c2 $switch vss pfet c1b c2b $pswitch vdd] {
+        foreach side {p n} {
+            set units {}
+            foreach {gate net ref} [list $g1 vcmo ref${side}1 $g1 vctl0 ref${side}2 \
+                                        $g2 out$side ref${side}1 $g2 vctl ref${side}2] {
+                lassign [expr {$net in {vctl vctl0} ? $cswitch : $size}] n nf w l
+                lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
+            }
+            lappend rows [list [string index $type 0]switch_$side $type $l $units \
+                [list ref${side}1 vcmo out$side vctl vctl0 ref${side}2] [list $g1 $g2] $rail 1]
         }
-        lappend rows [list nswitch_$side nfet $l $units \
-            [list ref${side}1 vcmo out$side vctl vctl0 ref${side}2] {c1 c2} vss 1]
-    }
-    foreach side {p n} {
-        set units {}
-        foreach {gate net ref} [list c1b vcmo ref${side}1 c1b vctl0 ref${side}2 c2b out$side ref${side}1 c2b vctl ref${side}2] {
-            lassign [expr {$net in {vctl vctl0} ? $cswitch : $pswitch}] n nf w l
-            lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
-        }
-        lappend rows [list pswitch_$side pfet $l $units \
-            [list ref${side}1 vcmo out$side vctl vctl0 ref${side}2] {c1b c2b} vdd 1]
     }
 
     # power-down inverter and clamps

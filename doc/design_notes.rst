@@ -173,10 +173,33 @@ refresh switches were narrowed to 3 um, which balances the channel charge left
 on Cr. A short common-mode deck on the extracted core then gave 0.1, -1.4,
 -1.2 and 2.8 mV at tt, ss, ss_hot and ff.
 
+Sweeps outside CI
+-----------------
+
+The crossings (``make crossings``, table in the corner crossings document)
+ran the settle, loop and switch benches at tt, ss and ff crossed with 1.62 and
+1.98 V and with 0 and 70 C, at sf and fs, and with the passives against the
+transistors. All 85 figures met their rows, so nothing was mended and no
+crossing became a row of the project. The worst were a settling of 3.62 us at
+ss, 1.62 V, 70 C with the passives high, a least folding current of 32.3 % at
+tt, 1.98 V, 0 C, phase margins of 89.1 and 88.7 deg at ff, 1.98 V, 0 C and a
+mid-rail switch resistance of 8.31 kOhm at ss, 1.62 V, 0 C (gs_ota and gs_cmfb
+extracted, the other blocks schematic). The run took 8 minutes at -j 8.
+
+The wake-hold sweep (``make wake-holds``, table in the wake-up document) ran
+the stage bench at holds of 1 to 4 cycles at the four locked corners. Holds of
+1 and 2 leave the common mode 136 to 262 mV and 26 to 42 mV from its settled
+level at ready, against the 10 mV of the common-mode error row; a hold of 3
+leaves 4.2 to 7.7 mV and a hold of 4 at most 1.1 mV. A hold of 1 also misses
+the differential row at ss (10.9 %) and ss_hot (5.5 %). The macro therefore
+needs a hold of 3 or more, as the plan of the blocks assumes; the
+datasheet will give the table. The 16 runs took 34 minutes at -j 8, in two
+waves of about 17 minutes each.
+
 Open figures
 ------------
 
-The stretch noise row is missed: 121.3 uVrms against 100 uVrms at tt, of
-which 88.0 uV is the OTA's and 83.5 uV the sampled kT/C (noise bench, tt,
-schematic). The OTA part is above the 51 uV of the budget. No attempt to lower
-it has been made yet.
+The stretch noise row is missed: 119.8 uVrms against 100 uVrms at tt, of
+which 85.8 uV is the OTA's and 83.7 uV the sampled kT/C (noise bench, tt,
+gs_ota and gs_cmfb extracted). The OTA part is above the 51 uV of the budget.
+No attempt to lower it has been made yet.

@@ -196,6 +196,48 @@ needs a hold of 3 or more, as the plan of the blocks assumes; the
 datasheet will give the table. The 16 runs took 34 minutes at -j 8, in two
 waves of about 17 minutes each.
 
+The mismatch sweep (``make mismatch``, table in the mismatch spread document;
+gs_ota and gs_cmfb extracted, the other blocks schematic) drew 300 samples of
+the offset bench and 30 of the stage bench at tt, seed N for sample N. The
+input-referred offset has a sigma of 2.105 mV over the 300 (range -6.0 to
+5.3 mV) against the 3 mV of its row, and 2.38 mV over the 30 that CI runs.
+Every one of the 30 stage samples met the gain row (3.993 to 3.998 from the
+slope of the DC levels), the differential wake error (at most 0.011 %) and the
+common-mode wake error (6.1 to 7.2 mV). The active current spread from 17.0 to
+19.4 uA (sigma 0.61 uA), which leaves the 20 uA row 3% at the worst sample. The
+offset took 11 minutes and the stage samples 12 minutes, both at -j 8.
+
+Two figures of the project's own rows, which judge the nominal run, do not
+hold for every sample:
+
+- The gain at the 1 V step lies between 3.942 and 4.051 (sigma 0.027), and 13
+  of the 30 are outside 3.98 to 4.02. By its definition, the settled output
+  over the sampled 0.25 V input, it carries the output offset: 4 times a
+  2.1 mV sigma is 8.4 mV on 1 V, or 0.034 in gain. The gain itself, from the
+  slope, holds. The figure is kept as defined, so it stays a check of the
+  nominal headroom at the step and not of the offset, which has its own row.
+- The sampled output common mode lies between -21.6 and 17.4 mV from vdd/2
+  (sigma 9.9 mV), and 21 of the 30 are outside the project's 5 mV. The
+  switched-capacitor CMFB holds the output common mode minus vcmo at vctl
+  minus vctl0, so any gap between the vctl that the mismatched OTA needs and
+  the replica's vctl0 moves the output one to one. A rerun of sample 15 to
+  140 us, saving the internal nodes, showed it: from the nominal run to the
+  sample, vctl - vctl0 moved by 13.2 mV, vcmo by -1.4 mV and the sampled
+  common mode by 12.2 mV. vctl drives 4 of the 20 load fingers, so it has to
+  move five times as far for a given current gap as it would if it drove all
+  of them. No limit of the
+  specification covers the absolute output common mode, so this stays open
+  in the pending list as the project's own item. A fix would give vctl a
+  larger share of the loads, or put a continuous-time amplifier between
+  the sensed common mode and vctl. The CMFB loop and the wake-up error
+  would then need their corners again. No attempt has been made yet.
+
+The first rerun of that sample outside signoff drew a different mismatch for
+the same seed: -17.2 mV instead of 12.5 mV. ngspice ran without the
+``.spiceinit`` that signoff writes beside its runs (``ngbehavior=hsa``), and
+that mode changes the random draws. With that file copied into the run
+folder, the rerun matched the sweep.
+
 Open figures
 ------------
 

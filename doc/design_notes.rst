@@ -225,18 +225,78 @@ hold for every sample:
   sample, vctl - vctl0 moved by 13.2 mV, vcmo by -1.4 mV and the sampled
   common mode by 12.2 mV. vctl drives 4 of the 20 load fingers, so it has to
   move five times as far for a given current gap as it would if it drove all
-  of them. No limit of the
-  specification covers the absolute output common mode, so this stays open
-  in the pending list as the project's own item. A fix would give vctl a
-  larger share of the loads, or put a continuous-time amplifier between
-  the sensed common mode and vctl. The CMFB loop and the wake-up error
-  would then need their corners again. No attempt has been made yet.
+  of them. No limit of the specification covers the absolute output common
+  mode, so this stays open in the pending list as the project's own item,
+  after the three attempts below.
 
-The first rerun of that sample outside signoff drew a different mismatch for
+The attempts ran the stage deck of samples 1 to 8 at tt, cut to 140 us, with
+the internal nodes saved, and read the common mode at the end of phase 2
+after the first wake-up. On the schematic as built, those samples gave -9.3
+to 17.0 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Common mode, samples 1 to 8
+     - Cost
+     - Result
+   * - vctl0 held by an ideal source at its nominal 0.6616 V (a diagnosis
+       on the extracted core, not a design)
+     - -36.2 to 41.9 mV
+     - none
+     - the replica follows the errors that the OTA shares with it through
+       vbp and vbn, so what is left is local mismatch, most of it the
+       OTA's: the next attempt leaves at most a few mV to the replica
+   * - all 20 load fingers a side on vctl, none on vctl0 (schematic)
+     - -4.0 to 1.4 mV
+     - five times the gate capacitance on vctl, so each refresh moves vctl
+       less: wake_vocm 10.6 to 15.1 mV over the corners (stage bench,
+       schematic), against 2.5 to 4.7 mV as built
+     - missed the common-mode wake row; not taken
+   * - 10 of the 20 on vctl (schematic)
+     - -3.8 to 6.5 mV, one of the eight outside 5 mV
+     - wake_vocm 4.5 to 8.2 mV over the corners (schematic); the extracted
+       core added about 3 mV to it as built (7.7 mV at ss), which would leave
+       little or none of the row's 10 mV
+     - not taken
+
+The common mode under mismatch, the wake-up error of the common mode and the
+settling therefore trade against each other through the vctl share and the
+CMFB capacitors. Larger sensing and refresh capacitors would restore the
+refresh with more gate on vctl, but they load the outputs in phase 2, and the
+settling at ss_hot has 10% left. A continuous-time amplifier between the
+sensed common mode and vctl would break the trade, at some current. Neither
+has been tried.
+
+The first rerun of sample 15 outside signoff drew a different mismatch for
 the same seed: -17.2 mV instead of 12.5 mV. ngspice ran without the
 ``.spiceinit`` that signoff writes beside its runs (``ngbehavior=hsa``), and
 that mode changes the random draws. With that file copied into the run
 folder, the rerun matched the sweep.
+
+Schematic against the extracted core
+------------------------------------
+
+``signoff run`` on a copy of the gainstage configuration without the two
+layout keys simulates gs_ota and gs_cmfb from their schematics, which carry no
+wire loads. It ran in 4.5 minutes at -j 8. Against the extracted core of the
+results table (tt, ss, ss_hot, ff), the wiring costs:
+
+- settling of the 1 V step: 2.94, 3.19, 3.48 and 2.75 us on the schematic,
+  3.07, 3.31, 3.62 and 2.88 us extracted;
+- common-mode error at ready: 4.3, 4.7, 4.3 and 2.5 mV on the schematic, 6.9,
+  7.7, 7.0 and 4.2 mV extracted;
+- differential error at ready: 0.0023 to 0.013 % on the schematic, 0.0033 to
+  0.021 % extracted;
+- the CMFB phase margin rises from 86.9 to 87.5 deg on the schematic to 89.1
+  to 89.6 deg extracted, and the differential one stays at 89.2 to 90.2 deg.
+
+Gain (3.9943 to 3.9952 on the schematic), active current (18.25 uA at tt)
+and power-down current (7.5 nA at ff) move by less than 2 %, and the least
+folding current by up to 2 points (40.7, 45.4, 48.9 and 39.8 % on the
+schematic, 39.6, 43.3, 47.9 and 40.3 % extracted). The noise estimate is 120.4 uV on the schematic and 119.8 uV
+extracted, and the offset sigma of the 30 samples 1.95 mV against 2.38 mV.
 
 Open figures
 ------------

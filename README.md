@@ -103,7 +103,10 @@ on each cell alone with its extracted layout.
 
 Crossings of supply, temperature, skewed process and passives, the 300-sample
 offset run and the wake-hold sweep are in `doc/crossings.rst`,
-`doc/mismatch.rst` and `doc/wake_holds.rst`.
+`doc/mismatch.rst` and `doc/wake_holds.rst`. Under mismatch the sampled output
+common mode spreads with a sigma of 9.9 mV about vdd/2 at tt (-21.6 to
+17.4 mV over 30 samples of `make mismatch`, extracted core), so the next stage
+should not rely on it within 5 mV; this stays open in `signoff/pending`.
 
 The rows not met yet, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints after every run.

@@ -34,3 +34,9 @@ def test_limits_read_both_ways():
 def test_table_columns_take_the_widest_cell():
     lines = table(["a", "bb"], [["ccc", "d"]])
     assert lines == ["===  ==", "a    bb", "===  ==", "ccc  d", "===  =="]
+
+
+def test_netlist_note_is_read_from_the_line_signoff_prints():
+    from restable import netlist_note
+    assert netlist_note(["row x", "Not a sign-off. Schematic of gs_bias; runs in build/x"]) == "Schematic of gs_bias"
+    assert netlist_note(["row x"]) is None

@@ -6,12 +6,11 @@ Writes doc/crossings.rst. Exits non-zero when a run failed or a figure missed it
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from restable import limit_text, netlist_source, rows_by_figure, table
+from restable import echo, limit_text, netlist_note, netlist_source, rows_by_figure, table
 
 ROOT = Path(__file__).resolve().parent.parent
 LOCKED = "signoff/gainstage.toml"
@@ -74,16 +73,9 @@ def plan(benches, jobs):
 
 def run(command):
     """Echo and collect what signoff prints, as results by (bench, label key) and its netlist note."""
-    print("$ " + " ".join(command), flush=True)
-    results, netlists = {}, None
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, bufsize=1)
-    for line in process.stdout:
-        print(line, end="", flush=True)
-        line = line.rstrip("\n")
-        if line.startswith("Not a sign-off."):
-            netlists = line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
-            continue
+    status, lines = echo(command)
+    results = {}
+    for line in lines:
         head, separator, rest = line.partition(": ")
         bench, _, label = head.partition(" ")
         if not separator or bench not in BENCHES or not label:
@@ -94,8 +86,7 @@ def run(command):
             results[key] = {"figures": {m.group(1): m.group(2) for m in pairs}, "label": label}
         else:
             results[key] = {"error": rest, "label": label}
-    status = process.wait()
-    return status, results, netlists
+    return status, results, netlist_note(lines)
 
 
 def describe(corner):

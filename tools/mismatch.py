@@ -5,13 +5,12 @@ Writes doc/mismatch.rst. Exits non-zero when a sample failed or left a figure ou
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from restable import limit_text, netlist_source, rows_by_figure, table
+from restable import echo, limit_text, netlist_note, netlist_source, rows_by_figure, table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gainstage.toml"
@@ -34,17 +33,8 @@ def outside(samples, row):
 
 def run(command):
     """Echo what signoff prints and return its exit status, its lines and its netlist note."""
-    print("$ " + " ".join(command), flush=True)
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, bufsize=1)
-    lines = []
-    for line in process.stdout:
-        print(line, end="", flush=True)
-        lines.append(line.rstrip("\n"))
-    status = process.wait()
-    netlists = next((line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
-                     for line in lines if line.startswith("Not a sign-off.")), None)
-    return status, lines, netlists
+    status, lines = echo(command)
+    return status, lines, netlist_note(lines)
 
 
 def printed_figures(folder):

@@ -1,5 +1,6 @@
-"""Plain reStructuredText tables and the rows of the sign-off configurations, for the sweeps."""
+"""What the sweeps share: running signoff, the rows of its configurations and plain reStructuredText tables."""
 
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -43,3 +44,21 @@ def netlist_source(config):
         return "schematic runs"
     names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
     return f"runs with {names} extracted and the other blocks schematic"
+
+
+def echo(command):
+    """Run a command at the project's root, echo all it prints, and return its exit status and lines."""
+    print("$ " + " ".join(command), flush=True)
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True, bufsize=1)
+    lines = []
+    for line in process.stdout:
+        print(line, end="", flush=True)
+        lines.append(line.rstrip("\n"))
+    return process.wait(), lines
+
+
+def netlist_note(lines):
+    """The netlists that signoff names on its "Not a sign-off." line, or None when it printed none."""
+    return next((line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+                 for line in lines if line.startswith("Not a sign-off.")), None)

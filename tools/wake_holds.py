@@ -6,12 +6,11 @@ Exits non-zero when a run failed; the failed run is still written to the table w
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from restable import netlist_source, table
+from restable import echo, netlist_source, table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gainstage.toml"
@@ -122,13 +121,7 @@ def main(argv):
 
     sweep = ["signoff", "sim", CONFIG, "stage", "--corner", ",".join(corner_names),
              "--at", "hold=" + ",".join(map(str, holds)), "-j", str(options.jobs), "--out", OUT]
-    print("$ " + " ".join(sweep), flush=True)
-    process = subprocess.Popen(sweep, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    printed = []
-    for line in process.stdout:
-        print(line, end="", flush=True)
-        printed.append(line)
-    status = process.wait()
+    status, printed = echo(sweep)
 
     lines, failures = entries(parse(printed), corner_names, holds, status)
     netlist = netlist_source(CONFIG) if (ROOT / OUT / "spec" / "values.csv").exists() else None

@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds clean
+.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds linearity datasheet clean
 
 all: venv rtl layout
 
@@ -59,6 +59,13 @@ mismatch: venv rtl layout
 
 wake-holds: venv rtl layout
 	$(PYTHON) tools/wake_holds.py
+
+linearity: venv rtl layout
+	$(PYTHON) tools/linearity.py
+
+# the datasheet's plots, from signoff sim runs into doc/datasheet_*.png
+datasheet: venv rtl layout
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build spec

@@ -168,22 +168,37 @@ def settle(directory):
     emit("tail_cascode_vsd_min_v", np.min((data["v(xdut.xota.tailc)"] - data["v(xdut.xota.tail)"])[awake]))
 
 
-def loop(directory):
+def loop_gain_curves(directory):
+    """Frequencies and the differential and common-mode loop gains from the Tian probe runs."""
     names = ["v(outp)", "v(outn)", "i(vxp)", "i(vxn)"]
     runs = {name: read_ac_table(directory / f"loop_{name}.dat", names) for name in ("dm1", "dm2", "cm1", "cm2")}
-    frequency = runs["dm1"]["frequency"]
 
     def half(run, sign):
         return (run["v(outp)"] + sign * run["v(outn)"]) / 2, (run["i(vxp)"] + sign * run["i(vxn)"]) / 2
 
+    gains = {}
     for mode, prefix, sign in (("diff", "dm", -1), ("cm", "cm", 1)):
         v1, i1 = half(runs[f"{prefix}1"], sign)
         v2, i2 = half(runs[f"{prefix}2"], sign)
-        gain = stability.tian_loop_gain(v1, i1, v2, i2)
+        gains[mode] = stability.tian_loop_gain(v1, i1, v2, i2)
+    return runs["dm1"]["frequency"], gains
+
+
+def loop_gains(directory):
+    """Phase margin, unity-gain frequency and dc loop gain of the differential and common-mode loops."""
+    frequency, gains = loop_gain_curves(directory)
+    loops = {}
+    for mode, gain in gains.items():
         margin, unity = stability.phase_margin_deg(frequency, gain)
+        loops[mode] = (margin, unity, 20 * np.log10(abs(gain[0])))
+    return loops
+
+
+def loop(directory):
+    for mode, (margin, unity, dc_db) in loop_gains(directory).items():
         emit(f"pm_{mode}_deg", margin)
         emit(f"ugf_{mode}_khz", unity / 1e3)
-        emit(f"dc_loop_gain_{mode}_db", 20 * np.log10(abs(gain[0])))
+        emit(f"dc_loop_gain_{mode}_db", dc_db)
 
 
 def thd(directory):
@@ -207,7 +222,11 @@ def offset(directory):
     emit("offset_mv", conversion.input_offset_mv(vod[-1], STAGE_GAIN))
 
 
-def noise_estimate(directory):
+NoiseParts = namedtuple("NoiseParts", "ota_uv ktc_uv cin total_uv")
+
+
+def noise_parts(directory):
+    """Input-referred noise estimate of the run in `directory`, with its ota and kT/C parts."""
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
@@ -221,10 +240,16 @@ def noise_estimate(directory):
     ota = noise.integrated_rms(data["frequency"], data["onoise_spectrum"]) / STAGE_GAIN * 1e6
     summing = noise.sampled_ktc_uv(temperature, CS + CF + cin, CS)
     reset = noise.sampled_ktc_uv(temperature, CF, CS)
-    emit("noise_ota_uv", ota)
-    emit("noise_ktc_uv", np.hypot(summing, reset))
-    emit("cin_pf", cin * 1e12)
-    emit("noise_uv", np.sqrt(ota ** 2 + summing ** 2 + reset ** 2))
+    ktc = float(np.hypot(summing, reset))
+    return NoiseParts(ota, ktc, cin, float(np.hypot(ota, ktc)))
+
+
+def noise_estimate(directory):
+    parts = noise_parts(directory)
+    emit("noise_ota_uv", parts.ota_uv)
+    emit("noise_ktc_uv", parts.ktc_uv)
+    emit("cin_pf", parts.cin * 1e12)
+    emit("noise_uv", parts.total_uv)
 
 
 BENCHES = {"stage": stage, "settle": settle, "loop": loop, "thd": thd, "offset": offset, "noise": noise_estimate}

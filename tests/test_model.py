@@ -1,0 +1,68 @@
+import math
+
+import numpy as np
+import pytest
+
+from gainstage import model
+from gainstage.waveform import MeasurementError
+
+
+def test_fit_returns_the_transfer_it_was_given():
+    gain, cubic, offset = 3.9939, -0.0048, 1.2e-5
+    outputs = [model.transfer(level, gain, cubic, offset) for level in (0.25, 0.0625, 0.0)]
+    assert model.fit_transfer(*outputs) == pytest.approx((gain, cubic, offset), rel=1e-9, abs=1e-12)
+
+
+def test_transfer_is_the_gain_at_the_step():
+    assert model.transfer(0.25, 3.99, -0.01, 0.0) == pytest.approx(0.9975)
+
+
+def test_fit_refuses_outputs_no_transfer_reaches():
+    with pytest.raises(MeasurementError):
+        model.fit_transfer(float("nan"), 0.25, 0.0)
+    with pytest.raises(MeasurementError):
+        model.fit_transfer(1.0, 0.0, 0.0)
+
+
+def test_deck_gets_the_header_and_absolute_includes():
+    deck = model.spice_deck("model_step.sp", "/run/header.spice", "/run/cells.spice").splitlines()
+    assert deck[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    includes = [line for line in deck if line.startswith(".include")]
+    assert includes[2] == f".include {model.ROOT / 'circuit' / 'gs_stage.sp'}"
+
+
+def run(tmp_path, parameters, stimulus):
+    return model.run_model(tmp_path, "case", parameters, stimulus)
+
+
+def test_model_settles_to_its_transfer(tmp_path):
+    parameters = {"GAIN": 3.99, "CUBIC_PER_V2": -0.005, "OFFSET_V": 1e-4}
+    vod = run(tmp_path, parameters, [(0.25, 1), (0.25, 0), (0.0625, 0), (-0.25, 0)])
+    assert vod[0] == 0.0
+    expected = [model.transfer(level, 3.99, -0.005, 1e-4) for level in (0.25, 0.0625, -0.25)]
+    # the default loop leaves about 5 uV of its step at the sampling instant
+    assert vod[1:] == pytest.approx(expected, abs=1e-5)
+
+
+def test_model_slews_then_settles(tmp_path):
+    # 0.2 V/us for 1 V leaves 0.8 V to slew in 4 us, then 0.93 us of single-pole decay
+    gbw, beta, slew = 1.0e6, 0.2, 0.2
+    tau = 1 / (2 * math.pi * beta * gbw)
+    vod = run(tmp_path, {"GAIN": 4.0, "GBW_HZ": gbw, "BETA": beta, "SLEW_V_PER_US": slew}, [(0.25, 0)])
+    linear = slew * 1e6 * tau
+    slewing = (1.0 - linear) / (slew * 1e6)
+    elapsed = 4930e-9
+    expected = 1.0 - linear * math.exp(-(elapsed - slewing) / tau)
+    assert vod[0] == pytest.approx(expected, abs=2e-3)
+    assert vod[0] < 0.999
+
+
+def test_noise_follows_its_seed(tmp_path):
+    parameters = {"NOISE_VRMS": 1e-3, "SEED": 3}
+    stimulus = [(0.0, 0)] * 64
+    first = run(tmp_path / "a", parameters, stimulus)
+    again = run(tmp_path / "b", parameters, stimulus)
+    other = run(tmp_path / "c", dict(parameters, SEED=4), stimulus)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    assert 2e-3 < np.std(first) < 6e-3

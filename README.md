@@ -14,30 +14,9 @@ over process, supply and temperature. In power-down every bias line is clamped
 to the rail that turns its devices off, and every switch phase is frozen at its
 first gate, so only leakage flows.
 
-## Block diagram
-
-```
-                 +----------------------------------------------------------+
-   iref -------->| gs_bias  vbp vbpc vbn vbnc vctl0 ------------+           |
-                 |          vcmo, vcmi = vdd/10 --+             |           |
-                 |                                v             v           |
-   inp, inn ---->| gs_switch <---> gs_caps <---> gs_ota  ----+------------->|--> outp, outn
-                 |  S1 S2 S3 S4    Cs 2 pF,       ^          |  (2 pF load) |
-                 |     ^           Cf 0.5 pF      | vctl     v              |
-                 |     |                        gs_cmfb <-- outputs         |
-   phi1, phi2 -->| gs_phase --(ps pa pr, c1 c2)--> switches and CMFB        |
-   pd, cfrst --->|  (gated by pd at the first gate)                         |
-                 +----------------------------------------------------------+
-                       ^ pd, cfrst
-   clk (phi1), rst_n,  |
-   sleep, cycles ---> gs_sequencer (sky130_fd_sc_hd) ---> ready
-```
-
-In phase 1 the sampling capacitors Cs take the input, the OTA inputs are held at
-vcmi and the outputs are shorted together, which resets the feedback capacitors
-Cf. In phase 2 the bottom plates of Cs are shorted and their charge moves into
-Cf, so the differential output is 4 times the sampled input. The next stage
-samples at the end of phase 2.
+The datasheet (`doc/datasheet.rst`) gives the block diagram, the pins, the
+timing of the phases and of the wake-up, the electrical characteristics over
+the corners, the model and the layout.
 
 ## Results
 
@@ -65,6 +44,8 @@ tt (1.8 V, 27 C), ss (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff (1.98 V,
 | THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -92.4 | | | | thd |
 | Offset sigma, input-referred, 30 samples | 3 mV | 2.38 | | | | offset |
 | Noise estimate, input-referred (stretch) | 100 uVrms at tt | 119.8, missed | | | | noise |
+| Model against transistors, settled 1 V step | 2 mV at tt | 0.0057 | | | | model |
+| SNDR on the model, 1024 samples (stretch) | 56 dB at tt | 59.09 | | | | model |
 
 The project's own rows, from the same run:
 
@@ -85,6 +66,21 @@ the phase 2 state plus the sampled kT/C, because ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt the OTA gives 85.8 uV
 of it and the kT/C 83.7 uV. The offset run uses 30 fixed-seed mismatch samples
 (range -6.0 to 5.3 mV).
+
+The logic rows come from the same run. They have no corner, because Icarus and
+the flow's own slow and fast corners bear on them alone.
+
+| Row (specification) | Limit | Figure | Bench |
+|---|---|---|---|
+| Sequencer testbench around the model, failed checks | 0 | 0 of 1983 | sequencer |
+| Unknown outputs after reset, RTL and gate netlist | 0 | 0 | sequencer |
+| Routing and DRC violations, stock OpenROAD flow | 0 | 0 | flow |
+| Worst setup slack, slow and fast, 5 % derate | 0 ns | 7998.08 | flow |
+| Worst hold slack, slow and fast, 5 % derate | 0 ns | 0.275 | flow |
+
+The model's parameters come from block simulations at the same corner, and the
+model bench runs at tt, where its rows are. `make linearity` runs it at every
+corner and records the long records on the model in `doc/linearity.rst`.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
 (SIGNOFF PASS): Magic and KLayout DRC clean, netgen LVS matched, and three rows
@@ -111,40 +107,16 @@ should not rely on it within 5 mV; this stays open in `signoff/pending`.
 The rows not met yet, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints after every run.
 
-## Pins
-
-### gs_stage (analog macro)
-
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential input, sampled in phase 1 |
-| outp, outn | output | differential output, valid at the end of phase 2, common mode vdd/2 |
-| iref | input | 1 uA reference current into the bias generator |
-| phi1, phi2 | input | non-overlapping 100 kHz clock phases, 50 ns gaps |
-| pd | input | power-down, high to sleep |
-| cfrst | input | holds the feedback capacitors in reset while high |
-
-### gs_sequencer (logic)
-
-| Pin | Direction | Function |
-|---|---|---|
-| clk | input | phi1 |
-| rst_n | input | asynchronous reset, active low |
-| sleep | input | high sets pd and cfrst and clears ready at once, without a clock |
-| cycles[1:0] | input | reset hold after pd falls, cycles + 1 clock edges (1 to 4); the accuracy at ready needs a hold of 3 or more (see `doc/wake_holds.rst`) |
-| pd, cfrst | output | to gs_stage, registered |
-| ready | output | rises on the edge where cfrst falls |
-
 ## Use
 
-`make` builds the project's Python environment in `build/venv` (numpy, scipy
-and pytest, from `requirements.txt`), synthesises the sequencer with Yosys into
+`make` builds the project's Python environment in `build/venv` (numpy, scipy,
+pytest and matplotlib, from `requirements.txt`), synthesises the sequencer with Yosys into
 a SPICE netlist of kit cells, and draws gs_ota and gs_cmfb with Magic into
 `build/layout`.
 
-`make test` runs the pytest tests of the extractors in `gainstage/` and of the
-sweep scripts, then `signoff run` on every configuration in `signoff/`, then
+`make test` runs the pytest tests of the extractors in `gainstage/`, of the
+model bench, the sequencer bench's runner, the flow script and the sweep
+scripts, then `signoff run` on every configuration in `signoff/`, then
 prints `signoff/pending`. It fails when any sign-off run fails.
 
 `.ci/run` installs the system packages that the project uses and calls `make`
@@ -158,13 +130,18 @@ failures included.
 | `make crossings` | settle, loop and switch at the crossings of supply, temperature, skewed process and passives | `doc/crossings.rst` |
 | `make mismatch` | 300 mismatch samples of offset and 30 of the stage bench at tt | `doc/mismatch.rst` |
 | `make wake-holds` | the stage bench with reset holds of 1 to 4 at every corner | `doc/wake_holds.rst` |
+| `make linearity` | the model bench at every corner, then a DC sweep and a 16384-sample spectrum on the model | `doc/linearity.rst` |
+| `make datasheet` | the settle (extracted and schematic), loop, model, thd, stage and 300-sample offset runs behind the datasheet's plots | `doc/datasheet_*.png` |
 
 ## Requirements
 
 - ngspice (45 is used here), Yosys, Magic, netgen and KLayout, with the sky130
   kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
-- Python 3 with the venv module. `make` installs numpy, scipy and pytest into
-  `build/venv`.
+- Icarus Verilog (13 is used here) for the model and the sequencer's benches.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with its sky130hd platform, and
+  OpenSTA (`sta`), for the sequencer's flow.
+- Python 3 with the venv module. `make` installs numpy, scipy, pytest and
+  matplotlib into `build/venv`.
 - `signoff`, the project's sign-off command, installed on the machine. It runs
   every bench at every corner of `signoff/gainstage.toml` and judges each
   figure against the rows of `signoff/gainstage.limits.toml`. Only a last line
@@ -177,11 +154,13 @@ failures included.
 |---|---|
 | `circuit/` | one hand-written ngspice subcircuit a block |
 | `bench/` | ngspice decks of the benches |
+| `model/` | the real-number SystemVerilog model of gs_stage and the top that drives it from a file |
+| `tb/` | the sequencer's testbench and reset test, and their runner |
 | `rtl/` | the sequencer in SystemVerilog |
-| `flow/` | the Yosys script and the netlist writer for the synthesised sequencer |
+| `flow/` | the Yosys script and the netlist writer for the synthesised sequencer, and the OpenROAD flow's configuration, constraints and script |
 | `layout/` | the Magic script that draws gs_ota and gs_cmfb, and the script of their pictures |
-| `tools/` | the sweeps outside CI and the configuration of their extra corners |
-| `gainstage/` | Python extractors called by the benches |
+| `tools/` | the sweeps outside CI, the datasheet's plots and the configuration of the extra corners |
+| `gainstage/` | Python extractors called by the benches, and the model bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (the macro, and the drawn core alone), rows and the pending list |
-| `doc/` | design review, design notes, sweep tables and layout pictures |
+| `doc/` | datasheet with its plots, design review, design notes, sweep tables and layout pictures |

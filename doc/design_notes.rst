@@ -298,10 +298,127 @@ folding current by up to 2 points (40.7, 45.4, 48.9 and 39.8 % on the
 schematic, 39.6, 43.3, 47.9 and 40.3 % extracted). The noise estimate is 120.4 uV on the schematic and 119.8 uV
 extracted, and the offset sigma of the 30 samples 1.95 mV against 2.38 mV.
 
+Model output that skipped its settling
+--------------------------------------
+
+The first run of the model gave the right settled output for the first
+conversion after the reset hold and a fully settled output 0.5 us into every
+later phase 2. The model took the start value and the target of each phase 2 in
+one always block and advanced the output in another, both waiting on the same
+rising edge of the amplify phase. Icarus ran the second block first, so it
+computed the new phase from the previous phase's start and target and 10 us of
+elapsed time, and the first block then read that settled value as the new
+start. Both now sit in one block, which takes the start and target before the
+first step. The same kind of race sat at the sampling instant, where the model
+takes one of its 5 ns steps exactly 20 ns before phi2 falls. The model's driver
+and the sequencer's testbench read the output 1 ps later, so they see the step
+whatever order the simulator picks.
+
+Model of the transfer
+---------------------
+
+A model with one gain, taken at the 1 V step, put the settled output at a
+quarter of the step 0.073 mV below the transistors' at tt (model bench), and it
+cannot give the THD of the stage, because its transfer is straight. The
+transfer now has a cubic term that is zero at the step's swing, fitted to the
+settled conversions at 0.0625 V and at zero. At tt the cubic term is
+-0.0048 per V2, which predicts a THD of -91.5 dB at 1.2 Vpp against the -92.4 dB
+of the thd bench, and the conversions at -0.25 V and 0.15 V, which take no part
+in the fit, agree within 0.028 and 0.008 mV. At ss_hot the compression near the
+step is steeper than a cubic, and the conversion at 0.15 V is 0.45 mV off
+(``make linearity``, extracted core).
+
+Planted model fault
+-------------------
+
+The model fault draws the vbp reference diode of gs_bias with two fingers, so
+the tail, the vbn reference and with it the folding sources, and the replica
+all carry about half their current. gs_bias stays schematic in every run, so
+the patch takes effect with the core extracted. At tt (``signoff sim
+signoff/gainstage.toml model settle --corner tt``, extracted core):
+
+================================ ============ ==========
+Figure                           As designed  With fault
+================================ ============ ==========
+settle.settle_us                 3.07         5.93
+model.gbw_mhz                    2.185        1.114
+model.slew_v_per_us              1.499        0.829
+model.agree_mv                   0.0057       0.89
+================================ ============ ==========
+
+Noise of the folding and load devices
+-------------------------------------
+
+The noise estimate misses its stretch row at 120.4 uVrms on the schematic
+(119.8 uV extracted), of which 86.7 uV is the OTA's and 83.5 uV the sampled
+kT/C (noise bench, tt, schematic). With the capacitors fixed, the OTA part must
+fall to about 55 uV. A ``.noise`` deck that prints each device's contribution
+put 76 % of the OTA part in the folding sources, 14 % in the loads and 8 % in
+the input pair, and the OTA's noise over the pair's alone at 11.9. The budget's
+noise factor of 3.6 used 4kT gm for every device, but the kit's nfet gave a
+drain noise of about 2.2 times 4kT gm at every size tried (1/20 to 5/1), the
+pfet load about 0.9 times and the weak-inversion pair about 0.6 times. The
+device gm at tt are 43.6 uS for each input device (gm/ID 17.5), 115 uS for
+each folding source (gm/ID 15.3) and 50 uS for each load (gm/ID 10).
+
+Three attempts lowered the gm of the folding and load devices at the same
+currents. Each changed gs_ota and the matching references in gs_bias, and ran
+on the schematic with the mismatch samples left out (``--samples 0``).
+
+============================== ========= ========= ========= =========
+Figure (tt unless marked)      As built  Attempt 1 Attempt 2 Attempt 3
+============================== ========= ========= ========= =========
+noise_uv                       120.4     108.2     101.4     99.75
+OTA part (uV)                  86.7      68.8      57.6      54.6
+OTA noise over the pair's      11.9      7.5       5.25      4.72
+settle_us, tt                  2.94      2.96      2.94      2.94
+settle_us, ss_hot              3.48      3.44      3.50      3.47
+fold_min_pct, tt               40.7      42.4      42.0      42.0
+pm_diff_deg / pm_cm_deg        89.3/87.0 89.3/87.2 89.3/86.7 89.3/87.7
+gain_step, tt                  3.9938    3.9899    3.9940    3.9935
+gain_step, ss_hot              3.9850    3.9674    3.9810    3.9763
+idd_ua                         18.26     18.25     18.25     18.25
+wake_vocm_mv, ss_hot           4.34      3.99      2.97      1.70
+vocm_half_mv, ss_hot           -1.70     -0.62     -1.28     -3.57
+============================== ========= ========= ========= =========
+
+Attempt 1 drew each folding finger 2.5/20 in place of 5/10, which raised its
+vdsat from 0.11 to 0.21 V and halved its gm, with the vbnc diode narrowed to
+0.5/20 to keep the folding source in saturation. The noise fell to 108 uV, but
+the NMOS cascode kept only 24 mV of drain-source voltage against 73 mV of vdsat
+with the output at 0.31 V at ss_hot, and the gain at the step fell to 3.967
+there, below its row.
+
+Attempt 2 degenerated each folding finger (5/5) with its own 133 kOhm
+res_high_po, which drops 0.1 V, and put the same resistor under the vbn
+reference, the replica's folding device and the vbnc diode. A resistor's noise
+is about 4kT/R, below that of a device with the same drop, so it buys more
+noise per volt of headroom. It met every row that ran, with the noise at
+101.4 uV and the gain at the step at 3.981 at ss_hot, 0.001 above its limit
+before any wiring.
+
+Attempt 3 added a 300 kOhm resistor (75 mV) under each load finger (1.25/2.5)
+and the replica's loads. The noise reached 99.75 uV, but the PMOS stack lost the
+75 mV at ss_hot and the gain at the step fell to 3.976 there, below its row.
+The common-mode loop's unity-gain frequency also fell from 540 to 367 kHz.
+
+None was taken. The stretch row needs the OTA part near 55 uV, and at these
+currents and capacitors that takes more than the 0.31 V that each output stack
+has at the 1 V step at ss_hot. Without resistors the folding sources alone
+would need a gm/ID near 3.3 (vdsat near 0.45 V). With a noiseless load they
+would still need a gm/ID near 6, whose vdsat of about 0.27 V at ss_hot plus
+the 0.065 V of the cascode exceeds the 0.31 V. Both stacks are at the edge
+there already: with the outputs held at 0.31 and 1.31 V the NMOS cascode has
+75 mV against its 63 mV vdsat and the PMOS cascode 65 mV against 111 mV.
+Attempt 2 would also add about 1000 um2 of resistor and a redraw of gs_ota for
+1.4 uV short of the row. The noise row stays open with its best figure of
+119.8 uV as built (extracted), and 99.75 uV in attempt 3 at the cost of the
+step gain at ss_hot.
+
 Open figures
 ------------
 
 The stretch noise row is missed: 119.8 uVrms against 100 uVrms at tt, of
 which 85.8 uV is the OTA's and 83.7 uV the sampled kT/C (noise bench, tt,
-gs_ota and gs_cmfb extracted). The OTA part is above the 51 uV of the budget.
-No attempt to lower it has been made yet.
+gs_ota and gs_cmfb extracted). The three attempts above show it out of reach
+within the headroom of the output stacks at ss_hot.

@@ -30,30 +30,31 @@ not built yet and the case stands in ``signoff/pending``.
      - S4 shorts outp to outn. The CMFB is the two-capacitor switched type,
        closed in both phases. vctl0 comes from a half-circuit replica.
      - Now: stage bench (wake_vocm at every corner, ``vocm_half_mv``), loop
-       bench (pm_cm). Later: a 30-sample stage run.
+       bench (pm_cm), and a 30-sample stage run outside CI (``make mismatch``).
    * - DR2
      - The offset budget used about 3.4 mV.um matching. With the kit's 5.86
        mV.um (pfet) and 3.36 mV.um (nfet) a 40 um2 pair gave a stage offset of
        2.8 to 3.6 mV sigma.
      - serious
      - Pair 100 um2, loads 100 um2, folding sources 200 um2, at kept W/L.
-     - Now: offset row, 30 samples at tt. Later: a 300-sample run outside CI.
+     - Now: offset row, 30 samples at tt, and a 300-sample run outside CI
+       (``make mismatch``).
    * - DR3
      - Mirrors that tracked process and temperature but not supply left the
        folding margin near 14% at ff, 1.98 V.
      - serious
      - Cascoded mirrors whose diodes see the copied drain voltages, cascoded
        tail, folding ratio 1.5.
-     - Now: fold row at every corner. Later: crossing runs at 1.62, 1.8 and
-       1.98 V.
+     - Now: fold row at every corner, and crossing runs at 1.62 and 1.98 V
+       (``make crossings``).
    * - DR4
      - The tail node drops about 65 mV when S2 closes, and its charge passes
        through the conducting input device into the folding node, leaving 0
        to 12% of the branch current.
      - serious
      - Folding ratio 1.5 and a pa rising edge of about 50 ns.
-     - Now: fold row at every corner, with ``fold_min_us`` printed. Later:
-       crossing ff, 1.62 V, 70 C.
+     - Now: fold row at every corner, with ``fold_min_us`` printed, and the
+       crossing ff, 1.62 V, 70 C (``make crossings``).
    * - DR5
      - A minimum S4 at 0.81 V and ss, 1.62 V, 0 C has both devices below
        threshold (65 kOhm to 2 MOhm) and leaves tens of mV into the next
@@ -75,17 +76,17 @@ not built yet and the case stands in ``signoff/pending``.
      - moderate
      - vcmi = vdd/10.
      - Now: settle bench prints the least source-drain voltage of the tail
-       source and of its cascode per corner. Later: crossing at ss, 1.62 V,
-       0 C.
+       source and of its cascode per corner, and the crossing at ss, 1.62 V,
+       0 C (``make crossings``).
    * - DR8
      - A 4-bit cycles field reached 150 us. With the clock stopped at sleep,
        pd never rose. A hold of 1 leaves the CM unconverged.
      - moderate
      - cycles[1:0] with a hold of cycles + 1, sleep asynchronous, release on
        the clock, accuracy required for a hold of 3 or more.
-     - Later: sequencer bench cases (every cycles value, sleep with the
-       clock stopped, sleep inside the hold) and a stage run at ss with a
-       hold of 1.
+     - Now: seq_bench (every cycles value, sleep and rst_n with the clock
+       running and stopped and inside the hold), and stage runs with a hold
+       of 1 at every corner (``make wake-holds``).
    * - DR9
      - The wake rows had no reference, and the static gain error alone
        (0.18 to 0.3%) fails 0.1% against 4 vin.
@@ -100,7 +101,9 @@ not built yet and the case stands in ``signoff/pending``.
      - moderate
      - The model takes its static gain from a closed-loop DC transfer at the
        step's swing.
-     - Later: model bench.
+     - Now: the model bench takes the gain from a phase 2 held after the
+       0.25 V sample and compares settled outputs at 0.25 V (model_agree),
+       0.0625, -0.25 and 0.15 V.
    * - DR11
      - The noise estimate used a noise factor of 1.8, where the folding and
        load devices make it 3.6.
@@ -193,7 +196,8 @@ not built yet and the case stands in ``signoff/pending``.
      - serious
      - Faults in drawn cells patch the layout script and redraw. The model
        fault goes into gs_bias, which stays schematic.
-     - Now: fault ``layout_tail_via`` (LVS in core). Later: fault model.
+     - Now: faults ``layout_tail_via`` (LVS in core) and
+       ``vbp_two_fingers`` (settle, with the model's GBW and slew rate).
    * - NW2
      - With a hold of 4 the stage bench's fixed schedule put the second sleep
        inside the reference conversions.
@@ -209,13 +213,13 @@ not built yet and the case stands in ``signoff/pending``.
      - serious
      - The sequencer bench runs the model without noise and checks exact
        values.
-     - Later: seq_bench.
+     - Now: seq_bench.
    * - NW4
      - A tiny or negative agree_mv reads as a missing unit prefix or meets
        the row by its sign.
      - serious
      - The model bench prints the magnitude and lists it in ``as_printed``.
-     - Later: model_agree.
+     - Now: model_agree.
    * - NW5
      - 3.6 us at ss_hot needs about 17% more current, which spends the
        headroom of FC2.
@@ -226,5 +230,8 @@ not built yet and the case stands in ``signoff/pending``.
      - The OTA's closed-loop noise scales with its noise factor over beta and
        the load, so more current does not lower it.
      - moderate
-     - Attempts on the folding and load devices, still to be made.
-     - Later: noise stretch row, listed in ``signoff/pending``.
+     - Three attempts on the folding and load devices, recorded in the
+       design notes. The best that met every other row gave 101.4 uVrms, and
+       the one under 100 uVrms lost the step gain at ss_hot.
+     - Now: noise stretch row, listed in ``signoff/pending`` with its best
+       figure.

@@ -5,7 +5,6 @@ With --plots-only the runs that an earlier call left in build/datasheet are draw
 """
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -90,7 +89,7 @@ def plot_step():
     bottom.set_xlabel("time from phase 2 (us)")
     bottom.set_ylim(1e-3, 200)
     top.legend(fontsize=7, ncol=2)
-    top.set_title("1 V step, settle bench")
+    top.set_title("1 V step, settle bench, extracted core and schematic")
     save(figure, "step")
 
 
@@ -106,7 +105,7 @@ def plot_loop():
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     top.legend(fontsize=8)
-    top.set_title("Loop gains in phase 2, tt, loop bench")
+    top.set_title("Loop gains in phase 2, tt, loop bench, extracted core")
     save(figure, "loop")
 
 
@@ -120,25 +119,28 @@ def plot_thd():
     data = read_table(run_file("thd", "thd", "tt", "thd.dat"), ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)"])
     vod = post.conversions(data["time"], data, SUPPLY["tt"], 0.0).vod[4:68]
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    axis.stem(np.arange(vod.size // 2 + 1), spectrum_db(vod), basefmt=" ")
+    axis.stem(np.arange(vod.size // 2 + 1), spectrum_db(vod), bottom=-160, basefmt=" ")
     axis.set_xlabel("bin (3 cycles in 64 samples)")
     axis.set_ylabel("power to the tone (dB)")
     axis.set_ylim(-160, 5)
-    axis.set_title("64-sample THD record, 1.2 Vpp, tt, thd bench")
+    axis.set_title("64-sample THD record, 1.2 Vpp, tt, thd bench, extracted core")
     save(figure, "thd")
 
 
 def plot_offset():
-    with open(DATA / "offset" / "spec" / "values.csv") as handle:
-        values = [float(row["value"]) for row in csv.DictReader(handle)
-                  if row["row"] == "offset" and "sample" in row["where"]]
+    values = []
+    for folder in sorted((DATA / "offset" / "spec" / "offset").glob("tt_sample_*")):
+        lines = [line for line in (folder / "post.log").read_text().splitlines() if line.startswith("offset_mv = ")]
+        if len(lines) != 1:
+            raise RuntimeError(f"{folder.name} printed {len(lines)} offset lines")
+        values.append(float(lines[0].split(" = ")[1]))
     if len(values) != 300:
         raise RuntimeError(f"300 offset samples expected, {len(values)} found")
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     axis.hist(values, bins=24, color="tab:blue", edgecolor="white")
     axis.set_xlabel("input-referred offset (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Offset over 300 samples, tt: sigma {np.std(values, ddof=1):.2f} mV, offset bench")
+    axis.set_title(f"Offset, 300 samples at tt, sigma {np.std(values, ddof=1):.2f} mV, extracted core")
     save(figure, "offset")
 
 
@@ -160,7 +162,7 @@ def plot_wake():
     outputs.set_ylabel("V")
     outputs.set_xlabel("time from the release of pd (us)")
     outputs.legend(fontsize=8, loc="lower right")
-    logic.set_title("First wake-up and burst, tt, stage bench")
+    logic.set_title("First wake-up and burst, tt, stage bench, extracted core")
     save(figure, "wake")
 
 
@@ -171,7 +173,7 @@ def plot_model():
     axis.set_xlabel(f"bin ({RECORD_CYCLES} cycles in {vod.size} samples)")
     axis.set_ylabel("power to the tone (dB)")
     axis.set_ylim(-140, 5)
-    axis.set_title("Model with its noise, 1024 samples, 1.2 Vpp, tt, model bench")
+    axis.set_title("Model with its noise, 1024 samples, 1.2 Vpp, tt, model bench (model)")
     save(figure, "model")
 
 

@@ -117,7 +117,16 @@ a SPICE netlist of kit cells, and draws gs_ota and gs_cmfb with Magic into
 `make test` runs the pytest tests of the extractors in `gainstage/`, of the
 model bench, the sequencer bench's runner, the flow script and the sweep
 scripts, then `signoff run` on every configuration in `signoff/`, then
-prints `signoff/pending`. It fails when any sign-off run fails.
+prints `signoff/pending`. It fails when any sign-off run fails. Each run also
+applies the planted faults of its configuration, patches in `tests/faults/`
+applied to a copy, and checks that each one fails its row:
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| `fold_two_fingers` | the vbn reference of gs_bias fed by two tail fingers instead of three | fold |
+| `vbp_two_fingers` | the vbp reference diode of gs_bias drawn with two fingers instead of one | settle |
+| `ready_early` | ready raised one edge before cfrst falls | seq_bench |
+| `layout_tail_via` | a missing via on the tail connection in the layout script | LVS of the core |
 
 `.ci/run` installs the system packages that the project uses and calls `make`
 and `make test`.

@@ -346,6 +346,9 @@ model.slew_v_per_us              1.499        0.829
 model.agree_mv                   0.0057       0.89
 ================================ ============ ==========
 
+In ``signoff run`` the fault takes the settling to between 5.46 and 6.89 us over
+the four corners, so the settle row fails at each of them.
+
 Noise of the folding and load devices
 -------------------------------------
 

@@ -10,8 +10,8 @@ FC7), and the plan of the work after it was read against the landed circuit
 (cases NW1 to NW6).
 
 The last column names the bench, row or run that covers each case. "Now" means
-that the bench exists and runs in CI; "later" means that the part it needs is
-not built yet and the case stands in ``signoff/pending``.
+that the bench runs in CI, or that the make target named beside it has been
+run outside CI and its results recorded.
 
 .. list-table::
    :header-rows: 1

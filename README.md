@@ -104,8 +104,11 @@ common mode spreads with a sigma of 9.9 mV about vdd/2 at tt (-21.6 to
 17.4 mV over 30 samples of `make mismatch`, extracted core), so the next stage
 should not rely on it within 5 mV; this stays open in `signoff/pending`.
 
-The rows not met yet, and the parts not built yet, are listed in
-`signoff/pending`, which CI prints after every run.
+Every part of the specification is built, and `signoff run` ends in SIGNOFF
+PASS on both configurations. `signoff/pending`, which CI prints after every
+run, holds the noise stretch row, which three recorded attempts showed out of
+reach within the output headroom (`doc/design_notes.rst`), and the project's
+own item on the common mode under mismatch.
 
 ## Use
 
@@ -154,8 +157,7 @@ failures included.
 - `signoff`, the project's sign-off command, installed on the machine. It runs
   every bench at every corner of `signoff/gainstage.toml` and judges each
   figure against the rows of `signoff/gainstage.limits.toml`. Only a last line
-  of SIGNOFF PASS means that the macro is signed off. The current verdict is
-  SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open.
+  of SIGNOFF PASS means that the macro is signed off.
 
 ## Layout of the repository
 

@@ -98,8 +98,16 @@ def fit_transfer(step_vod, quarter_vod, zero_vod, iterations=50):
     return gain, cubic, offset
 
 
+def slew_rate(t, vod, start, span=2e-6, step=5e-9):
+    """Steepest slope of vod, rising or falling, over SLEW_WINDOW within span after start, in V/s."""
+    grid = np.arange(start, start + span, step)
+    ramp = sample(t, vod, grid)
+    shift = int(round(SLEW_WINDOW / step))
+    return float(np.max(np.abs(ramp[shift:] - ramp[:-shift])) / SLEW_WINDOW)
+
+
 def transistor_step(directory, vdd):
-    """Settled outputs of the conversions, gain and offset from the held phase 2, and the slew rate."""
+    """Settled outputs of the conversions, the transfer's gain, cubic term and offset, and the slew rate."""
     names = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(inps)", "v(inns)"]
     data = read_table(directory / "model_step.dat", names)
     t = data["time"]
@@ -124,11 +132,7 @@ def transistor_step(directory, vdd):
     # from the settled conversions at a quarter of it and at zero
     gain, cubic, offset = fit_transfer(float(vod[-1]), float(run.vod[QUARTER]), float(run.vod[ZERO]))
 
-    grid = np.arange(held[0], held[0] + 2e-6, 5e-9)
-    ramp = sample(t, vod, grid)
-    shift = int(round(SLEW_WINDOW / 5e-9))
-    slew = float(np.max(np.abs(ramp[shift:] - ramp[:-shift])) / SLEW_WINDOW)
-    return run.vod, gain, cubic, offset, slew
+    return run.vod, gain, cubic, offset, slew_rate(t, vod, held[0])
 
 
 def run_model(directory, name, parameters, stimulus):

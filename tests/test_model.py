@@ -24,6 +24,20 @@ def test_fit_refuses_outputs_no_transfer_reaches():
         model.fit_transfer(1.0, 0.0, 0.0)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slew_rate_is_the_steeper_of_two_ramps(sign):
+    # 1.5 V/us for 0.4 us, then half that rate
+    t = np.linspace(0, 5e-6, 5001)
+    vod = np.where(t < 0.4e-6, 1.5e6 * t, 0.6 + 0.75e6 * (t - 0.4e-6))
+    assert model.slew_rate(t, sign * vod, 0.0) == pytest.approx(1.5e6, rel=1e-3)
+
+
+def test_slew_rate_reads_after_its_start_only():
+    t = np.linspace(0, 5e-6, 5001)
+    vod = np.where(t < 1e-6, 3e6 * t, 3.0 + 1e6 * (t - 1e-6))
+    assert model.slew_rate(t, vod, 1.5e-6) == pytest.approx(1e6, rel=1e-3)
+
+
 def test_deck_gets_the_header_and_absolute_includes():
     deck = model.spice_deck("model_step.sp", "/run/header.spice", "/run/cells.spice").splitlines()
     assert deck[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]

@@ -1,6 +1,7 @@
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
 export DESIGN_NAME = gs_sequencer
 export DESIGN_NICKNAME = gs_sequencer
@@ -11,6 +12,10 @@ export SDC_FILE = $(FLOW_DIR)/gs_sequencer.sdc
 
 # the flow would scrape the SDC's period in ns and read it as ps
 export ABC_CLOCK_PERIOD_IN_PS = 10000000
+
+# The platform's own copy of the cell layouts is older than the kit's, and its clkdlybuf4s15_1
+# fails licon.8a in Magic. The platform sets GDS_FILES after this file is read, so override it.
+override export GDS_FILES = $(KIT_GDS)
 
 # timing corners
 export CORNERS = slow fast

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "gs_sequencer.sdc"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
+MAGIC_SCRIPT = ROOT / "flow" / "magic_drc.tcl"
 DESIGN = "gs_sequencer"
 PLATFORM = "sky130hd"
 CORES = 2
@@ -22,6 +23,11 @@ ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 DRC_ENTRY = re.compile(r"^violation type:", re.M)
 STA_LINE = re.compile(r"^(setup_slack|hold_slack) (\S+)$", re.M)
 UNCONSTRAINED = 1e29
+MERGED_LAYOUT = re.compile(r"^\t(\S+\.(?:gds|oas))$", re.M)
+MAGIC_HEADER = re.compile(r"^magic drc\(full\) (\S+) flattened, [1-9]\d* child cells$")
+MAGIC_RULE = re.compile(r"^(\d+) (\S.*)$")
+MAGIC_TOTAL = re.compile(r"^total (\d+)$")
+MAGIC_STYLE = 'DRC style is now "drc(full)"'
 
 
 class FlowError(Exception):
@@ -100,6 +106,32 @@ def drc_violations(logs, reports):
     return counts["route log"] + antenna["antenna log"] + layout
 
 
+def merged_layouts(path):
+    files = MERGED_LAYOUT.findall(read_text(path))
+    if not files:
+        raise FlowError(f"{path} names no merged layout")
+    return files
+
+
+def magic_drc_rules(path):
+    lines = read_text(path).splitlines()
+    header = MAGIC_HEADER.match(lines[0]) if lines else None
+    if not header or header.group(1) != DESIGN:
+        raise FlowError(f"{path} is not a Magic DRC report of {DESIGN}")
+    total = MAGIC_TOTAL.match(lines[-1]) if len(lines) > 1 else None
+    if not total:
+        raise FlowError(f"{path} ends without its total")
+    rules = {}
+    for line in lines[1:-1]:
+        rule = MAGIC_RULE.match(line)
+        if not rule:
+            raise FlowError(f"{path} has an unread line: {line!r}")
+        rules[rule.group(2)] = rules.get(rule.group(2), 0) + int(rule.group(1))
+    if sum(rules.values()) != int(total.group(1)):
+        raise FlowError(f"{path} gives a total of {total.group(1)}, its rules {sum(rules.values())}")
+    return rules
+
+
 def sta_slacks(text):
     found = {}
     for name, value in STA_LINE.findall(text):
@@ -140,6 +172,21 @@ def run_logged(command, log, **options):
         raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}")
 
 
+def magic_drc(gds, folder, environment):
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rcfile.is_file():
+        raise FlowError(f"there is no {rcfile}")
+    report = folder / "magic_drc.rpt"
+    log = folder / "magic_drc.log"
+    report.unlink(missing_ok=True)
+    magic_environment = dict(environment, MAGIC_GDS=str(gds), MAGIC_TOP=DESIGN, MAGIC_REPORT=str(report))
+    run_logged(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(MAGIC_SCRIPT)], log,
+               cwd=folder, env=magic_environment, stdin=subprocess.DEVNULL)
+    if MAGIC_STYLE not in read_text(log):
+        raise FlowError(f"Magic did not take the full DRC style, see {log}")
+    return magic_drc_rules(report)
+
+
 def sta_command():
     if shutil.which("sta"):
         return ["sta", "-no_init", "-no_splash", "-exit"]
@@ -151,8 +198,9 @@ def sta_command():
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise FlowError("SIGNOFF_DIR is not set")
-    if not os.environ.get("FLOW_HOME"):
-        raise FlowError("FLOW_HOME is not set")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise FlowError(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     work = folder / "orfs"
     runtime = folder / "runtime"
@@ -181,7 +229,16 @@ def main():
         if not path.is_file() or not path.stat().st_size:
             raise FlowError(f"the flow left no {path}")
 
-    violations = drc_violations(logs, reports)
+    # the merge must take exactly the cell layouts that the configuration names
+    configured = flow_variable(make, "GDS_FILES", cwd=folder, env=environment)
+    merged = merged_layouts(logs / "6_1_merge.log")
+    if sorted(map(os.path.realpath, merged)) != sorted(map(os.path.realpath, configured)):
+        raise FlowError(f"the final layout merged {merged}, not {configured}")
+
+    # Magic's full rules, which the flow's own KLayout check does not hold
+    magic_rules = magic_drc(results / "6_final.gds", folder, environment)
+    magic_errors = sum(magic_rules.values())
+    violations = drc_violations(logs, reports) + magic_errors
     report = logs / "6_report.json"
     cells = metric(report, "finish__design__instance__count__stdcell")
     taps = metric(report, "finish__design__instance__count__class:tap_cell")
@@ -203,7 +260,11 @@ def main():
         print(f"{corner}: setup slack {figures['setup_slack']:.4f} ns, hold slack {figures['hold_slack']:.4f} ns")
     left, bottom, right, top = (float(value) for value in flow_variable(make, "DIE_AREA", cwd=folder, env=environment))
     print(f"cells: {cells - taps} and {taps} taps, die {right - left:g} x {top - bottom:g} um")
+    print(f"cell layouts: {' '.join(merged)}")
+    for why, count in magic_rules.items():
+        print(f"magic: {count} x {why}")
     print(f"violations = {violations}")
+    print(f"magic_drc_errors = {magic_errors}")
     print(f"setup_slack_ns = {worst['setup_slack']:.4f}")
     print(f"hold_slack_ns = {worst['hold_slack']:.4f}")
 

@@ -1,3 +1,4 @@
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -8,8 +9,8 @@ ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 
-from run_flow import (FlowError, drc_report_entries, drc_violations, layout_drc_items, metric,  # noqa: E402
-                      route_log_violations, sta_slacks, worst_slacks)
+from run_flow import (FlowError, drc_report_entries, drc_violations, layout_drc_items,  # noqa: E402
+                      magic_drc, magic_drc_rules, merged_layouts, metric, route_log_violations, sta_slacks, worst_slacks)
 
 
 def test_clean_run_counts_no_violation():
@@ -61,6 +62,61 @@ def test_metric_must_be_an_integer(tmp_path):
     path.write_text('{"detailedroute__route__drc_errors": 0')
     with pytest.raises(FlowError, match="not JSON"):
         metric(path, "detailedroute__route__drc_errors")
+
+
+def test_clean_magic_report_counts_nothing():
+    assert magic_drc_rules(CASES / "magic_drc_clean.rpt") == {}
+
+
+def test_dirty_magic_report_counts_each_rule():
+    rules = magic_drc_rules(CASES / "magic_drc_dirty.rpt")
+    assert rules == {"poly overlap of poly contact < 0.08um in one direction (licon.8a)": 14}
+
+
+def test_magic_rules_add_up(tmp_path):
+    path = tmp_path / "magic_drc.rpt"
+    path.write_text("magic drc(full) gs_sequencer flattened, 28 child cells\n"
+                    "14 poly overlap of poly contact < 0.08um in one direction (licon.8a)\n"
+                    "2 Metal1 spacing < 0.14um (met1.2)\ntotal 16\n")
+    assert sum(magic_drc_rules(path).values()) == 16
+
+
+def test_truncated_magic_report_fails():
+    with pytest.raises(FlowError, match="without its total"):
+        magic_drc_rules(CASES / "magic_drc_garbled.rpt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not a Magic DRC report"),
+    ("magic drc(full) gs_other flattened, 28 child cells\ntotal 0\n", "not a Magic DRC report"),
+    ("magic drc(full) gs_sequencer flattened, 0 child cells\ntotal 0\n", "not a Magic DRC report"),
+    ("magic drc(full) gs_sequencer flattened, 28 child cells\n14 licon.8a\ntotal 0\n", "a total of 0"),
+    ("magic drc(full) gs_sequencer flattened, 28 child cells\nlicon.8a\ntotal 0\n", "unread line"),
+])
+def test_bad_magic_reports_fail(tmp_path, text, message):
+    path = tmp_path / "magic_drc.rpt"
+    path.write_text(text)
+    with pytest.raises(FlowError, match=message):
+        magic_drc_rules(path)
+
+
+def test_missing_magic_report_fails(tmp_path):
+    with pytest.raises(FlowError, match="cannot read"):
+        magic_drc_rules(tmp_path / "magic_drc.rpt")
+
+
+def test_magic_without_a_layout_fails(tmp_path):
+    with pytest.raises(FlowError, match="magic exited with 1"):
+        magic_drc(tmp_path / "6_final.gds", tmp_path, dict(os.environ))
+
+
+def test_merged_layouts_are_read(tmp_path):
+    assert merged_layouts(CASES / "flow_merge.log") == [
+        "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"]
+    path = tmp_path / "6_1_merge.log"
+    path.write_text("KLayout 0.30.8\n[INFO] Reporting cells prior to loading DEF ...\n")
+    with pytest.raises(FlowError, match="no merged layout"):
+        merged_layouts(path)
 
 
 def test_sta_slacks_are_read():

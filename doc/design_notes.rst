@@ -418,6 +418,36 @@ Attempt 2 would also add about 1000 um2 of resistor and a redraw of gs_ota for
 119.8 uV as built (extracted), and 99.75 uV in attempt 3 at the cost of the
 step gain at ss_hot.
 
+Contact errors in the sequencer's port buffers
+----------------------------------------------
+
+Magic's full DRC (style drc(full)) of the sequencer's final GDS found 14
+licon.8a errors (poly overlap of a poly contact under 0.08 um in one
+direction), two in each of the seven clkdlybuf4s15_1 buffers that the flow
+places at the ports (input2 to input5, output6 to output8). The flow's own
+KLayout check and its routing check reported none, so the flow_drc row read 0.
+The sky130hd platform of the OpenROAD flow merges its own copy of the
+sky130_fd_sc_hd layouts, which is older than the kit's, and its
+clkdlybuf4s15_1 differs from the kit's. Every other cell that the sequencer
+uses is the same in both.
+
+``flow/config.mk`` now sets ``GDS_FILES`` to the kit's
+``sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`` with ``override``,
+because the platform's configuration is read after it. ``flow/run_flow.py``
+checks that the merge log names exactly the configured files, then runs
+``flow/magic_drc.tcl`` headless with the kit's magicrc on ``6_final.gds``. The
+script flattens the top cell before the check, so errors inside the standard
+cells are counted at every placement. The count is printed as
+``magic_drc_errors`` and added to ``violations``. A Magic run that fails or a
+report that cannot be read makes the bench fail.
+
+With the platform's layouts put back by a local change to ``flow/config.mk``
+(not kept), ``signoff sim signoff/gainstage.toml flow`` printed
+``violations=14, magic_drc_errors=14`` and the row missed. With the kit's
+layouts the same command printed ``violations=0, magic_drc_errors=0``, with
+setup and hold slack unchanged (7998.1 and 0.2753 ns). The bench takes about
+61 s on two cores, of which Magic takes about 1 s.
+
 Open figures
 ------------
 

@@ -3,7 +3,9 @@ gs_stage settling: 1 v differential step, the sixth phase 2 held for 20 us
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref iref dc 1u
+* reference current, a parameter for runs across its tolerance
+.param iref=1u
+iref vref iref dc {iref}
 
 * five normal periods, then phase 2 held from 55 us to the end
 vphi1 phi1s 0 pwl(0 0 25n 0 27n {vdd} 4.975u {vdd} 4.977u 0

@@ -6,7 +6,9 @@ gs_stage with its sequencer: sleep, wake, burst, short sleep, wake, dc levels
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 vref vref 0 {vdd}
-iref vref iref dc 1u
+* reference current, a parameter for runs across its tolerance
+.param iref=1u
+iref vref iref dc {iref}
 
 * two-phase 100 kHz clock, 50 ns gaps, through the driver impedance
 vphi1 phi1s 0 pulse(0 {vdd} 25n 2n 2n 4.948u 10u)
@@ -15,7 +17,7 @@ rphi1 phi1s phi1 1k
 rphi2 phi2s phi2 1k
 
 * schedule after the first release, timed from each ready, which comes hold periods after pd falls
-.param hold=3
+.param hold=4
 .param ready1={30.025u + 10u*hold}
 .param sleep2={ready1 + 101.975u}
 .param wake2={sleep2 + 53u}
@@ -53,11 +55,11 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds)
+save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc1) v(cyc0)
 tran 10n $&tstop
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-wrdata stage.dat v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds)
+wrdata stage.dat v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc1) v(cyc0)
 .endc
 .end

@@ -7,7 +7,8 @@ xsw vdd vss inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb gs_s
 xcaps botp botn topp topn outp outn gs_caps
 * the ota inverts to its own side, so topp drives inn and topn drives inp
 xota vdd vss topn topp outp outn vctl vctl0 vbp vbpc vbn vbnc gs_ota
-xcmfb vdd vss outp outn vctl vcmo vctl0 c1 c1b c2 c2b pd gs_cmfb
+* cr is refreshed in phase 2 and sits across cc in phase 1, so the outputs drive only cc while they settle
+xcmfb vdd vss outp outn vctl vcmo vctl0 c2 c2b c1 c1b pd gs_cmfb
 
 * wire-load estimates between blocks
 cw_vbp vbp vss 10f

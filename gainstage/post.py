@@ -38,6 +38,17 @@ def supply():
         raise MeasurementError("SIGNOFF_VDD is not set to a number") from error
 
 
+def programmed_hold(t, data, vdd, instant):
+    """Reset hold in clock periods that the cycles pins program at an instant (cycles + 1)."""
+    cycles = 0
+    for name in ("v(cyc1)", "v(cyc0)"):
+        level = sample(t, data[name], instant)[0] / vdd
+        if 0.1 < level < 0.9:
+            raise MeasurementError(f"{name[2:-1]} sits at {level * vdd:.3f} V, neither low nor high")
+        cycles = 2 * cycles + int(level >= 0.9)
+    return cycles + 1
+
+
 Conversions = namedtuple("Conversions", "vod vocm vid residual vocm_reset instants")
 
 
@@ -68,7 +79,7 @@ def conversions(t, data, vdd, after, count=None):
 def stage(directory):
     vdd = supply()
     names = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
-             "v(inps)", "v(inns)", "i(vdd)", "i(vdds)"]
+             "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc1)", "v(cyc0)"]
     data = read_table(directory / "stage.dat", names)
     t = data["time"]
 
@@ -88,6 +99,12 @@ def stage(directory):
     for number, (release, ready) in enumerate(zip(pd_falls, ready_rises), start=1):
         if ready <= release:
             raise MeasurementError(f"ready rose before pd fell in wake-up {number}")
+        # a miscounting sequencer would shift every wake figure, so its count is checked first
+        hold = programmed_hold(t, data, vdd, release)
+        if abs((ready - release) - hold * PERIOD) > 0.05 * PERIOD:
+            raise MeasurementError(
+                f"ready rose {(ready - release) * 1e6:.2f} us after pd fell in wake-up {number}, "
+                f"but the cycles pins program a hold of {hold} periods")
         run = conversions(t, data, vdd, ready, count=10)
         # the first conversion and the reference ones, with all between
         conversion.check_steady(t, data["v(pd)"], inputs, ready, run.instants[-1], vdd / 2,
@@ -151,7 +168,8 @@ def settle(directory):
     emit("settle_us", settling.settling_time(t, vod, start, 1e-3) * 1e6)
     emit("vod_final_v", vod[-1])
 
-    quiescent = sample(t, (data["i(vfoldp)"] + data["i(vfoldn)"]) / 2, start - 0.1e-6)[0]
+    # over the last 2 us of phase 1, because the probe alternates by a few percent from point to point
+    quiescent = settling.quiescent_level(t, (data["i(vfoldp)"] + data["i(vfoldn)"]) / 2, start)
     if quiescent <= 0:
         raise MeasurementError("the quiescent branch current is not positive")
     during = t >= start

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, average
 
 
 def settling_time(time, values, start, tolerance, final=None, hold=0.25):
@@ -45,3 +45,19 @@ def settling_time(time, values, start, tolerance, final=None, hold=0.25):
     if t[-1] - settled < hold * (t[-1] - start):
         raise MeasurementError("the record is still moving near its end, so it gives no settling time")
     return float(settled - start)
+
+
+def quiescent_level(time, values, start, window=2e-6, lead=0.1e-6):
+    """Mean of values over `window` that ends `lead` before start.
+
+    A probe that alternates from one time point to the next reads high or low at
+    any single point, so the level before a step is taken as a time average.
+    """
+    time = np.asarray(time, dtype=float)
+    if window <= 0 or lead < 0:
+        raise MeasurementError("the quiescent window needs a positive length and a lead of zero or more")
+    stop = start - lead
+    begin = stop - window
+    if np.count_nonzero((time >= begin) & (time <= stop)) < 10:
+        raise MeasurementError("fewer than ten time points in the quiescent window")
+    return average(time, np.asarray(values, dtype=float), begin, stop)

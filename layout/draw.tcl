@@ -14,6 +14,7 @@ set fold    {10 1 5 10}
 set switch  {2 1 5 0.15}
 set pswitch {2 1 3 0.15}
 set cswitch {1 1 1 0.15}
+set vctlswitch {1 1 3 0.15}
 set small   {1 1 0.42 1}
 set sense   6.92
 set refresh 13.99
@@ -424,7 +425,7 @@ proc mim_place {w x y top bottom} {
 }
 
 proc draw_cmfb {} {
-    global switch pswitch cswitch small sense refresh out
+    global switch pswitch cswitch vctlswitch small sense refresh out
 
     new_cell gs_cmfb
 
@@ -435,7 +436,11 @@ proc draw_cmfb {} {
             set units {}
             foreach {gate net ref} [list $g1 vcmo ref${side}1 $g1 vctl0 ref${side}2 \
                                         $g2 out$side ref${side}1 $g2 vctl ref${side}2] {
-                lassign [expr {$net in {vctl vctl0} ? $cswitch : $size}] n nf w l
+                if {$net eq "vctl" && $type eq "pfet"} {
+                    lassign $vctlswitch n nf w l
+                } else {
+                    lassign [expr {$net in {vctl vctl0} ? $cswitch : $size}] n nf w l
+                }
                 lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
             }
             lappend rows [list [string index $type 0]switch_$side $type $l $units \

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gainstage.settling import settling_time
+from gainstage.settling import quiescent_level, settling_time
 from gainstage.waveform import MeasurementError
 
 
@@ -58,3 +58,31 @@ def test_start_outside_record_fails():
 def test_garbled_arrays_fail():
     with pytest.raises(MeasurementError):
         settling_time([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, 1e-3)
+
+
+def alternating_probe(level=5e-6, swing=0.03, step_at=10e-6, points=4001):
+    """A probe that reads alternately high and low by `swing` around `level`, then drops at the step."""
+    t = np.linspace(0, 12e-6, points)
+    y = level * (1 + swing * np.where(np.arange(points) % 2, 1.0, -1.0))
+    return t, np.where(t < step_at, y, 0.2 * level)
+
+
+def test_quiescent_level_is_the_mean_of_an_alternating_probe():
+    t, y = alternating_probe()
+    assert quiescent_level(t, y, 10e-6) == pytest.approx(5e-6, rel=1e-3)
+    assert quiescent_level(t, 2 * y, 10e-6) == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_quiescent_level_ends_before_the_step():
+    t, y = alternating_probe(step_at=9.95e-6)
+    assert quiescent_level(t, y, 9.95e-6) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_quiescent_window_outside_the_record_or_too_sparse_fails():
+    t, y = alternating_probe()
+    with pytest.raises(MeasurementError):
+        quiescent_level(t, y, 1e-6)
+    with pytest.raises(MeasurementError):
+        quiescent_level(t[::1000], y[::1000], 10e-6)
+    with pytest.raises(MeasurementError):
+        quiescent_level(t, y, 10e-6, window=0)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).parent.parent
 VDD = 1.8
 PERIOD = 10e-6
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
-           "v(inps)", "v(inns)", "i(vdd)", "i(vdds)"]
+           "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc1)", "v(cyc0)"]
 
 
 def schedule(hold, sleep2=None):
@@ -34,13 +34,14 @@ def steps(edges, start, stop=None):
     return points
 
 
-def write_stage(path, hold=3, sleep2=None, change=None, swap=False):
+def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level=None, programmed=None):
     """A stage.dat with known figures, the two wake-ups' values exchanged by swap.
 
     Burst gain 3.99, dc gain 4.0, CM vdd/2 + 43 mV in phase 1 and vdd/2 + 3 mV or
     vdd/2 - 4 mV at the sample, first-conversion errors of 0.02 % and 2 mV or -0.05 %
     and -6 mV, sleeps of 50 nA or 80 nA with 1 uA spikes within 5 us of their ends.
-    change moves the burst input to 0.2 V from that time on.
+    change moves the burst input to 0.2 V from that time on. The cycles pins
+    program the hold (or `programmed`), or sit at cycles_level (a fraction of vdd).
     """
     at = schedule(hold, sleep2)
     stop = at["stop"]
@@ -104,6 +105,10 @@ def write_stage(path, hold=3, sleep2=None, change=None, swap=False):
 
     table = {"time": grid, "i(vdd)": -wave("idd"), "i(vdds)": np.full(grid.size, -0.3e-6),
              "v(inps)": vcm + wave("vid") / 2, "v(inns)": vcm - wave("vid") / 2}
+    for bit, name in enumerate(("v(cyc0)", "v(cyc1)")):
+        pins = hold if programmed is None else programmed
+        level = ((pins - 1) >> bit & 1) if cycles_level is None else cycles_level
+        table[name] = np.full(grid.size, level * VDD)
     for name in ("v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)"):
         table[name] = wave(name)
     np.savetxt(path / "stage.dat", np.column_stack([table[name] for name in COLUMNS]),
@@ -157,7 +162,7 @@ def test_every_hold_gives_its_wake_time(tmp_path, hold):
 
 
 def test_a_sleep_inside_the_conversions_after_ready_is_refused(tmp_path):
-    # a hold of 4 with the second sleep at 162 us, where the fixed schedule had it
+    # a hold of 4 with the second sleep at 162 us, where an early fixed schedule had it
     write_stage(tmp_path, hold=4, sleep2=162e-6)
     result, figures = run_post(tmp_path)
     assert result.returncode == 1
@@ -167,7 +172,7 @@ def test_a_sleep_inside_the_conversions_after_ready_is_refused(tmp_path):
 
 @pytest.mark.parametrize("wake, offset", [(1, 65e-6), (2, 1e-6)])
 def test_an_input_change_inside_the_conversions_after_ready_is_refused(tmp_path, wake, offset):
-    at = schedule(3)
+    at = schedule(4)
     write_stage(tmp_path, change=at[f"ready{wake}"] + offset)
     result, _ = run_post(tmp_path)
     assert result.returncode == 1
@@ -191,3 +196,25 @@ def test_a_missing_column_or_a_garbled_value_fails(tmp_path):
     (tmp_path / "stage.dat").write_text("\n".join([header] + lines[1:]) + "\n")
     result, _ = run_post(tmp_path)
     assert result.returncode == 1 and "lacks" in result.stderr
+
+
+@pytest.mark.parametrize("hold", [1, 2, 3])
+def test_a_wake_up_that_misses_the_programmed_hold_is_refused(tmp_path, hold):
+    # ready one to three periods early, as a miscounting sequencer gives it
+    write_stage(tmp_path, hold=hold, programmed=4)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 1
+    assert "program a hold of 4" in result.stderr and "wake-up 1" in result.stderr
+    assert "wake_us" not in figures
+
+
+def test_a_late_ready_is_refused_too(tmp_path):
+    write_stage(tmp_path, hold=4, programmed=3)
+    result, _ = run_post(tmp_path)
+    assert result.returncode == 1 and "program a hold of 3" in result.stderr
+
+
+def test_a_cycles_pin_at_mid_level_is_refused(tmp_path):
+    write_stage(tmp_path, cycles_level=0.5)
+    result, _ = run_post(tmp_path)
+    assert result.returncode == 1 and "neither low nor high" in result.stderr

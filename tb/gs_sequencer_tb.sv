@@ -24,7 +24,7 @@ module gs_sequencer_tb;
   logic clocks_on = 1'b1;
   logic rst_n = 1'b0;
   logic sleep = 1'b1;
-  logic [1:0] cycles = 2'd2;
+  logic [1:0] cycles = 2'd3;
   logic pd, cfrst, ready;
   real inp = VDD / 2.0 + VIN / 2.0;
   real inn = VDD / 2.0 - VIN / 2.0;

@@ -448,6 +448,87 @@ layouts the same command printed ``violations=0, magic_drc_errors=0``, with
 setup and hold slack unchanged (7998.1 and 0.2753 ns). The bench takes about
 61 s on two cores, of which Magic takes about 1 s.
 
+Settling margin at slow and hot
+-------------------------------
+
+The landed design settled the 1 V step in 3.62 us at ss_hot with gs_ota and
+gs_cmfb extracted, 3.997 us with the reference 10% low and 3.861 us at worst
+over 30 mismatch samples there, and the current had no room left (iref
+1.1 uA gives 19.98 uA at tt). The aim was 3.4 us or less at ss_hot,
+extracted, at the same current.
+
+In phase 2 each output drove Cc and Cr (0.5 pF) together, because Cr sat
+across Cc in the amplifying phase. gs_stage now joins gs_cmfb with its clock
+pins exchanged, so Cr is refreshed to vcmo - vctl0 in phase 2 and sits across
+Cc in phase 1, and the settling output drives Cc alone. gs_cmfb itself is
+unchanged, so its layout, its LVS and its cell bench stand. The loop bench's
+phase 2 fixture joins it the same way. Three attempts were needed to keep
+every other row. Figures are from ``signoff sim signoff/gainstage.toml stage
+settle --corner tt,ss,ss_hot,ff --samples 0`` with gs_ota and gs_cmfb
+extracted, given as tt / ss / ss_hot / ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figures
+     - Result
+   * - Clock pins exchanged, hold of 3
+     - settle 2.61 / 2.85 / 3.13 / 2.45 us; wake_vocm 14.8 / 12.7 / 12.3 /
+       12.6 mV; vocm_sampled 4.94 / -0.12 / -1.05 / 5.61 mV
+     - settling met with 0.87 us to spare at ss_hot, but wake_vocm and
+       vocm_sampled (at ff) missed
+   * - The same with a hold of 4 (``--at hold=4``)
+     - wake_vocm 2.89 / 2.50 / 2.31 / 12.5 mV; the ff run counted a hold of
+       3 (ready 30 us after pd fell, see "Miscounts of the sequencer in
+       ngspice"), so its figure is that of a hold of 3
+     - wake_vocm met where the count was right; vocm_sampled unchanged
+   * - Hold of 4, and the pfet that joins Cr to vctl widened from 1 to 3 um
+     - settle 2.61 / 2.85 / 3.13 / 2.45 us; wake_vocm 2.98 / 2.46 / 2.36 /
+       2.53 mV; vocm_sampled 2.68 / -2.07 / -2.89 / 0.79 mV; idd 18.26 uA
+       at tt; ipd 8.04 nA at ff
+     - every row met (kept)
+
+The wake_vocm miss is a lost refresh, not channel charge. The first sampled
+phase 2 after ready no longer follows a phase in which Cr joined Cc, so the
+first conversion has one refresh fewer, and 12 to 15 mV lies between the
+holds of 2 and 3 of the earlier wake-hold table. A steady injection cancels in
+the figure, which is judged against conversions 6 to 10 of the same run. The
+default hold is therefore 4 (40 us, inside the 50 us row), in the stage bench,
+the sequencer testbench and the datasheet.
+
+The vocm_sampled miss comes from the switches that join Cr to vctl, which now
+open at the end of phase 1, just before the amplifying phase. Their kick at
+vctl shifts the common mode that the loop holds in phase 2. The widths were
+found with a short deck outside signoff (200 us of regular periods at 0.25 V
+in, the extracted gs_cmfb with its device widths edited in the netlist, the
+mean of the last five sampled common modes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sampled common mode, tt / ss / ss_hot / ff (mV)
+   * - none (1 um nfet and pfet at vctl)
+     - 4.95 / -0.03 / -0.96 / 5.54
+   * - pfet at vctl 1.5 um
+     - 4.48 / -0.45 / -1.37 / 4.36
+   * - pfet at vctl 2 um
+     - 3.98 / -0.86 / -1.73 / 3.25
+   * - pfet at vctl 3 um
+     - 2.94 / -1.69 / -2.56 / 1.03
+   * - pfet of the vcmo switches 2.5 um (not taken, it raises switch_ron)
+     - 4.50 / -0.25 / -1.27 / 4.63
+
+The 3 um pfet centres the range best. The switches at vctl are not in the
+path of the switch_ron row, which stays 8.31 kOhm at ss.
+
+With the reference 10% low the step settles in 2.89 / 3.14 / 3.44 / 2.70 us
+(``--at iref=0.9u``, the project's row ``settle_iref_low``), and 30 mismatch
+samples at ss_hot settle in 2.98 to 3.31 us with the least folding current
+between 45.7 and 50.8% (``signoff sim signoff/gainstage.toml settle --corner
+ss_hot --samples 30``). Both were 3.997 us and 3.861 us before.
+
 Open figures
 ------------
 

@@ -7,7 +7,9 @@ numbers; none was simulated at review time. The plan carries every fix below. A
 second reading of the plan later added case W1. The first cut was then read as
 netlists and waveforms and run at crossings that CI did not run (cases FC1 to
 FC7), and the plan of the work after it was read against the landed circuit
-(cases NW1 to NW6).
+(cases NW1 to NW6). The macro that met every row of the specification was
+then run at cases that CI did not run, and its drawn core read against its
+extracted netlists (cases RV1 to RV10).
 
 The last column names the bench, row or run that covers each case. "Now" means
 that the bench runs in CI, or that the make target named beside it has been
@@ -235,3 +237,84 @@ run outside CI and its results recorded.
        the one under 100 uVrms lost the step gain at ss_hot.
      - Now: noise stretch row, listed in ``signoff/pending`` with its best
        figure.
+   * - RV1
+     - The 1 V step settled in 3.62 us at ss_hot (extracted), 3.997 us with
+       iref at 0.9 uA and 3.861 us at worst over 30 mismatch samples there,
+       and iref at 1.1 uA already drew 19.98 uA at tt.
+     - serious
+     - Cr is refreshed in phase 2 and sits across Cc in phase 1, so the
+       settling outputs drive Cc alone. The default hold became 4, and the
+       pfet that joins Cr to vctl 3 um, to keep wake_vocm and vocm_sampled
+       (design notes, three attempts).
+     - Now: settle row at every corner, and the project's own rows
+       ``settle_iref_low`` (iref 0.9 uA, every corner) and
+       ``settle_mismatch`` (30 samples at tt and at ss_hot).
+   * - RV2
+     - Every row of gs_ota had the same track order, so the a and b rows
+       added their coupling instead of cancelling it (loadp and loadn to
+       vctl0 9.2 and 19.1 fF).
+     - moderate
+     - The b rows of the folding sources and loads take the reverse track
+       order.
+     - Now: DRC and LVS of the core; net capacitances before and after in
+       the design notes.
+   * - RV3
+     - The n-side switch rows of gs_cmfb were copies of the p-side rows, so
+       outp and outn differed by 2.5 fF.
+     - moderate
+     - The n-side rows mirror the p-side rows, and vcmo and vctl0 have
+       spines on both sides.
+     - Now: as RV2.
+   * - RV4
+     - Folding rows of 6 and 4 units a side, every vctl finger of a side in
+       one load row, cascodes ABABA, and a tail strap across the inn units.
+     - minor
+     - 5 and 5 units a fold row, one vctl unit of each side in each load
+       row, cascodes ABBA, the tail strap outside the pair.
+     - Now: layout script; the layout fault's patch was made again for the
+       new script and still fails LVS.
+   * - RV5
+     - No substrate tap near the input pair, whose well was 19.7 um from
+       the nearest one.
+     - moderate
+     - A p+ ring tied to vss around the pair's well and a second well-tap
+       strip on its lower side.
+     - Now: DRC and LVS of the core.
+   * - RV6
+     - No fill keep-out over the pair, the arrays and the capacitors.
+     - minor
+     - A fill blockage over them, and no metal 5 over the capacitors.
+     - Now: layout script.
+   * - RV7
+     - The sequencer's final GDS had 14 licon.8a errors in the
+       clkdlybuf4s15_1 port buffers under Magic's full DRC, from the flow
+       platform's older copy of the cell layouts, and the flow's count
+       missed them.
+     - moderate
+     - The flow takes the cell layouts from the PDK, checks the merge log,
+       and adds Magic's full DRC of the final GDS to its violations.
+     - Now: flow_drc row (``magic_drc_errors`` printed); with the old
+       layouts put back it counts 14.
+   * - RV8
+     - The quiescent folding current was one time point of a probe that
+       alternates by 1 to 3% from point to point.
+     - minor
+     - The time mean over the last 2 us of phase 1.
+     - Now: extractor tests of known answer (``tests/test_settling.py``).
+   * - RV9
+     - The active current follows iref one to one, and the datasheet gave
+       no tolerance of the reference.
+     - minor
+     - The datasheet gives the reference as 1 uA within 10%, with the
+       settling and the active current at both ends.
+     - Now: datasheet table from recorded runs (``--at iref=0.9u,1.1u``).
+   * - RV10
+     - The stage bench integrated the sequencer's cells with steps of up to
+       10 ns, and at ff with a hold of 4 ready came 30 us after pd fell
+       instead of 40, which no row noticed.
+     - serious
+     - See the design notes, "Miscounts of the sequencer in ngspice". The
+       stage post refuses a wake-up whose pd-to-ready time differs from the
+       hold that its cycles pins program.
+     - Now: stage bench wake rows, stage post tests, and the sequencer
+       deck at clock edges of 2, 5 and 10 ns at every corner.

@@ -31,8 +31,10 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# metal1 overlaps the via by 0.03 on every side, because Magic's check of a GDS
+# that holds the fill keep-out wants it all round
 proc cut1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -101,6 +103,24 @@ proc interleave {a b n} {
     mirrored [alternate $a $b $n]
 }
 
+# ABBA ABBA ..., n units of each; an odd n leaves the centroids a tenth of a
+# unit apart, which the swapped row of a pair cancels
+proc abba {a b n} {
+    set units {}
+    for {set i 0} {$i < 2 * $n} {incr i} {
+        lappend units [expr {(($i + 1) / 2) % 2 ? $b : $a}]
+    }
+    return $units
+}
+
+# n units of each with the best centroid one row allows
+proc centroid {a b n} {
+    if {$n % 2} {
+        return [abba $a $b $n]
+    }
+    mirrored [alternate $a $b $n]
+}
+
 proc with_dummies {units w} {
     concat [list [list 1 - - - $w]] $units [list [list 1 - - - $w]]
 }
@@ -148,16 +168,22 @@ proc tap_strip {type y half} {
 
 # a row of units {nf drain gate source w}, a dummy being {nf - - - w}, from
 # ybase up to its tap strip; source and drain tracks lie over the diffusion, or
-# below the row where the devices are too narrow to hold them
-proc place_row {name type l units sdnets gatenets bulk {below 0}} {
-    global ybase pitch tracks last_well
+# below the row where the devices are too narrow to hold them; option
+# lower_tap adds a second tap strip under the devices
+proc place_row {name type l units sdnets gatenets bulk {below 0} {options {}}} {
+    global ybase pitch tracks last_well boxes
     set well [list $type $bulk]
+    set start $ybase
     if {[info exists last_well] && $last_well ne $well} {
         set ybase [expr {$ybase + 2.5}]
     }
     set last_well $well
     set bottom $ybase
     set gap [expr {$below ? 1.5 : 1.0}]
+    if {"lower_tap" in $options} {
+        set ylow [expr {$ybase + 0.5}]
+        set ybase [expr {$ybase + 1.3}]
+    }
 
     set wmax 0
     set wmin 100
@@ -246,16 +272,97 @@ proc place_row {name type l units sdnets gatenets bulk {below 0}} {
     }
     track $bulk $ytap [tap_strip $type $ytap [expr {$half + 0.5}]]
     dict set tracks $name tap $ytap
+    if {[info exists ylow]} {
+        track $bulk $ylow [tap_strip $type $ylow [expr {$half + 0.5}]]
+        dict set tracks $name lower_tap $ylow
+    }
 
     set ybase [expr {$ytap + 0.5}]
     if {$type eq "pfet"} {
         rect nwell [expr {-$half - 1.5}] $bottom [expr {$half + 1.5}] $ybase
     }
+    dict set boxes $name well [list [expr {-$half - 1.5}] $bottom [expr {$half + 1.5}] $ybase]
+    dict set boxes $name span [list [expr {-$half - 1.5}] $start [expr {$half + 1.5}] $ybase]
+}
+
+# a tap bar along a centre line, horizontal or vertical, squared at its ends so
+# that bars meet cleanly at a corner
+proc tap_bar {type xa ya xb yb} {
+    set diff [expr {$type eq "pfet" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "pfet" ? "nsc" : "psc"}]
+    foreach {layer h} [list $diff 0.25 li 0.17 $contact 0.085 mcon 0.085 m1 0.2] {
+        rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
+            [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
+    }
+}
+
+# substrate ring around a well, tied to vss by metal2 tracks along its lower
+# and upper sides
+proc substrate_ring {box space} {
+    lassign $box x0 y0 x1 y1
+    set x0 [expr {$x0 - $space}]
+    set y0 [expr {$y0 - $space}]
+    set x1 [expr {$x1 + $space}]
+    set y1 [expr {$y1 + $space}]
+    tap_bar nfet $x0 $y0 $x1 $y0
+    tap_bar nfet $x0 $y1 $x1 $y1
+    tap_bar nfet $x0 $y0 $x0 $y1
+    tap_bar nfet $x1 $y0 $x1 $y1
+    foreach y [list $y0 $y1] {
+        set xs {}
+        for {set x [expr {$x0 + 1}]} {$x < $x1 - 0.5} {set x [expr {$x + 5}]} {
+            cut1 $x $y
+            lappend xs $x
+        }
+        track vss $y $xs
+    }
+    list $x0 $y0 $x1 $y1
+}
+
+proc fill_block {x0 y0 x1 y1} {
+    global keepout
+    lappend keepout [list $x0 $y0 $x1 $y1]
+}
+
+# the fill keep-out goes to a GDS of its own, CELL_keepout, on the cell's
+# origin; Magic reads it back as obstructions on metal 1 to 5, which shield
+# the wiring from the substrate in its extraction and would hide most of the
+# cell's capacitance (gs_ota: 748 fF instead of 1243 fF)
+proc write_keepout {name} {
+    global keepout out
+    load ${name}_keepout
+    # the kit's startup locks fillblock, and a locked type paints nothing
+    tech unlock fillblock
+    foreach box $keepout {
+        rect fillblock {*}$box
+    }
+    gds write $out/${name}_keepout.gds
 }
 
 proc strap {x args} {
     set ys [lsort -real $args]
     rect m3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
+}
+
+# the spines of each pair of nets reach down as far as the lower of the two,
+# because the n-side rows sit above the p-side rows
+proc balance {args} {
+    global joints spines reach
+    foreach pair $args {
+        set low {}
+        foreach joint $joints {
+            lassign $joint net x y
+            if {$net in $pair} {
+                lappend low $y
+            }
+        }
+        set y [lindex [lsort -real $low] 0]
+        foreach net $pair {
+            foreach x [dict get $spines $net] {
+                lappend reach [list $net $x $y]
+            }
+        }
+    }
 }
 
 # spines run from their lowest joint to their highest joint or reach
@@ -292,14 +399,16 @@ proc draw_spines {ports} {
 }
 
 proc new_cell {name} {
-    global joints reach spines straps tracks ybase last_well
+    global joints reach spines straps tracks boxes keepout ybase last_well
     unset -nocomplain last_well
     load $name
+    set keepout {}
     set joints {}
     set reach {}
     set spines {}
     set straps {}
     set tracks {}
+    set boxes {}
     set ybase 0
 }
 
@@ -328,43 +437,49 @@ proc widest {rows} {
 }
 
 proc draw_ota {} {
-    global tail tailcas pair load ctl pcas ncas fold tracks straps out
+    global tail tailcas pair load ctl pcas ncas fold tracks straps boxes out
 
     new_cell gs_ota
 
+    # the b rows hold the swapped units under the reversed tracks, so the two
+    # sides see the same neighbours over a pair of rows
     lassign $fold n nf w l
     set p [list $nf foldp vbn vss $w]
     set q [list $nf foldn vbn vss $w]
-    set fold_a [with_dummies [mirrored [alternate $p $q [expr {$n / 2}]]] $w]
+    set fold_a [with_dummies [abba $p $q [expr {$n / 2}]] $w]
     set fold_b [swapped $fold_a $p $q]
-    set rows [list [list fold_b nfet $l $fold_b {foldp vss foldn} vbn vss]]
+    set rows [list [list fold_b nfet $l $fold_b {foldn vss foldp} vbn vss]]
     lappend rows [list fold_a nfet $l $fold_a {foldp vss foldn} vbn vss]
 
     lassign $ncas n nf w l
-    set units [interleave [list $nf outp vbnc foldp $w] [list $nf outn vbnc foldn $w] $n]
+    set units [abba [list $nf outp vbnc foldp $w] [list $nf outn vbnc foldn $w] $n]
     lappend rows [list ncas nfet $l [with_dummies $units $w] {foldp outp outn foldn} vbnc vss]
 
     lassign $pcas n nf w l
     set units [interleave [list $nf outp vbpc loadp $w] [list $nf outn vbpc loadn $w] $n]
     lappend rows [list pcas pfet $l [with_dummies $units $w] {loadp outp outn loadn} vbpc vdd]
 
-    # vctl parts in the middle of both load rows
+    # vctl units of both sides in the middle of each load row
     lassign $ctl nc nf w
     set cp [list $nf loadp vctl vdd $w]
     set cn [list $nf loadn vctl vdd $w]
     lassign $load n nf w l
     set lp [list $nf loadp vctl0 vdd $w]
     set ln [list $nf loadn vctl0 vdd $w]
-    set half [concat [alternate $lp $ln [expr {$n / 2}]] [lrepeat [expr {$nc / 2}] $cp]]
-    set load_a [with_dummies [mirrored $half] $w]
+    set loads [centroid $lp $ln [expr {$n / 2}]]
+    set middle [expr {[llength $loads] / 2}]
+    set load_a [with_dummies [concat [lrange $loads 0 [expr {$middle - 1}]] \
+        [centroid $cp $cn [expr {$nc / 2}]] [lrange $loads $middle end]] $w]
     set load_b [swapped [swapped $load_a $lp $ln] $cp $cn]
-    lappend rows [list load_b pfet $l $load_b {loadp vdd loadn} {vctl0 vctl} vdd]
+    lappend rows [list load_b pfet $l $load_b {loadn vdd loadp} {vctl0 vctl} vdd]
     lappend rows [list load_a pfet $l $load_a {loadp vdd loadn} {vctl0 vctl} vdd]
 
-    # common-centroid quad of the input pair in a well of its own
+    # common-centroid quad of the input pair in a well of its own, tapped above
+    # and below
     lassign $pair n nf w l
-    set units [mirrored [alternate [list $nf foldn inp tail $w] [list $nf foldp inn tail $w] $n]]
-    lappend rows [list pair pfet $l [with_dummies $units $w] {foldp tail foldn} {inp inn} tail]
+    set units [with_dummies [mirrored [alternate [list $nf foldn inp tail $w] [list $nf foldp inn tail $w] $n]] $w]
+    lappend rows [list pair pfet $l $units {foldp tail foldn} {inp inn} tail 0 lower_tap]
+    set xtail [expr {[row_width $l $units 1.0] / 2 + 1}]
 
     lassign $tailcas n nf w l
     set units [lrepeat $n [list $nf tail vbpc tailc $w]]
@@ -375,28 +490,42 @@ proc draw_ota {} {
     lappend rows [list tail pfet $l [with_dummies $units $w] {vdd tailc} vbp vdd]
 
     spine_columns [widest $rows] \
-        {vdd vss outp loadp foldp inp vbp vbpc vctl0} \
-        {vdd vss outn loadn foldn inn vbn vbnc vctl}
-    dict set straps tail 2
+        {vdd vss outp loadp foldp inp vbp vbpc vctl0 vctl} \
+        {vdd vss outn loadn foldn inn vbn vbnc vctl0 vctl}
+    dict set straps tail $xtail
     dict set straps tailc -2
 
     foreach row $rows {
         place_row {*}$row
     }
 
-    # tail strap from the tail cascode drains to the pair's sources and well
-    strap 2 [dict get $tracks tailcas tail] [dict get $tracks pair tail] [dict get $tracks pair tap]
-    cut2 2 [dict get $tracks tailcas tail]
-    cut2 2 [dict get $tracks pair tail]
-    cut2 2 [dict get $tracks pair tap]
+    # tail strap beside the pair, from the tail cascode drains to the pair's
+    # sources and both well taps
+    strap $xtail [dict get $tracks tailcas tail] [dict get $tracks pair tail] \
+        [dict get $tracks pair tap] [dict get $tracks pair lower_tap]
+    cut2 $xtail [dict get $tracks tailcas tail]
+    cut2 $xtail [dict get $tracks pair tail]
+    cut2 $xtail [dict get $tracks pair tap]
+    cut2 $xtail [dict get $tracks pair lower_tap]
 
     # tail source drains to the tail cascode sources
     strap -2 [dict get $tracks tailcas tailc] [dict get $tracks tail tailc]
     cut2 -2 [dict get $tracks tailcas tailc]
     cut2 -2 [dict get $tracks tail tailc]
 
+    set ring [substrate_ring [dict get $boxes pair well] 1.25]
+
+    # fill keep-out over every row and the ring
+    dict for {name box} $boxes {
+        lassign [dict get $box span] x0 y0 x1 y1
+        fill_block [expr {$x0 - 2}] $y0 [expr {$x1 + 2}] $y1
+    }
+    lassign $ring x0 y0 x1 y1
+    fill_block [expr {$x0 - 1}] [expr {$y0 - 1}] [expr {$x1 + 1}] [expr {$y1 + 1}]
+
     draw_spines {vdd vss inp inn outp outn vctl vctl0 vbp vbpc vbn vbnc}
     gds write $out/gs_ota.gds
+    write_keepout gs_ota
 }
 
 # both plates go down on metal4 to metal3 spines; the generator puts the bottom
@@ -428,7 +557,8 @@ proc draw_cmfb {} {
 
     new_cell gs_cmfb
 
-    # both sides alike; the p side uses refp1, refp2 and outp; nfets first, then pfets
+    # the n side mirrors the p side, which uses refp1, refp2 and outp; nfets
+    # first, then pfets
     set rows {}
     foreach {type g1 g2 size rail} [list nfet c1 c2 $switch vss pfet c1b c2b $pswitch vdd] {
         foreach side {p n} {
@@ -437,6 +567,9 @@ proc draw_cmfb {} {
                                         $g2 out$side ref${side}1 $g2 vctl ref${side}2] {
                 lassign [expr {$net in {vctl vctl0} ? $cswitch : $size}] n nf w l
                 lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
+            }
+            if {$side eq "n"} {
+                set units [lreverse $units]
             }
             lappend rows [list [string index $type 0]switch_$side $type $l $units \
                 [list ref${side}1 vcmo out$side vctl vctl0 ref${side}2] [list $g1 $g2] $rail 1]
@@ -460,21 +593,32 @@ proc draw_cmfb {} {
         mim_plan {*}$cap
     }
     set xhalf [expr {$xr + $refresh / 2.0 + 1.5}]
-    spine_columns $xhalf {vdd vss vcmo c1 c1b pd pdb} {vdd vss vctl0 c2 c2b}
+    spine_columns $xhalf {vdd vss vcmo vctl0 c1 c1b pd pdb} {vdd vss vcmo vctl0 c2 c2b}
 
     foreach row $rows {
         place_row {*}$row
     }
 
-    global ybase
+    global ybase boxes
     set ycap [expr {$ybase + 3 + $refresh / 2.0}]
     foreach cap $caps {
         lassign $cap w x top bottom
         mim_place $w $x [expr {$ycap - ($refresh - $w) / 2.0}] $top $bottom
     }
+    balance {outp outn} {refp1 refn1} {refp2 refn2}
+
+    # fill keep-out over the rows and the capacitors
+    dict for {name box} $boxes {
+        lassign [dict get $box span] x0 y0 x1 y1
+        fill_block [expr {$x0 - 1}] $y0 [expr {$x1 + 1}] $y1
+    }
+    set top [expr {$ycap + $refresh / 2.0 + 1}]
+    fill_block [expr {-$xr - $refresh / 2.0 - 2}] [expr {$ycap - $refresh / 2.0 - 3}] \
+        [expr {$xr + $refresh / 2.0 + 2}] $top
 
     draw_spines {vdd vss outp outn vctl vcmo vctl0 c1 c1b c2 c2b pd}
     gds write $out/gs_cmfb.gds
+    write_keepout gs_cmfb
 }
 
 set cells {}

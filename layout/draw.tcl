@@ -451,9 +451,11 @@ proc draw_ota {} {
     set rows [list [list fold_b nfet $l $fold_b {foldn vss foldp} vbn vss]]
     lappend rows [list fold_a nfet $l $fold_a {foldp vss foldn} vbn vss]
 
+    # foldn starts the cascode row, so that each folding net has its tracks on
+    # both sides of one tap strip
     lassign $ncas n nf w l
     set units [abba [list $nf outp vbnc foldp $w] [list $nf outn vbnc foldn $w] $n]
-    lappend rows [list ncas nfet $l [with_dummies $units $w] {foldp outp outn foldn} vbnc vss]
+    lappend rows [list ncas nfet $l [with_dummies $units $w] {foldn outn outp foldp} vbnc vss]
 
     lassign $pcas n nf w l
     set units [interleave [list $nf outp vbpc loadp $w] [list $nf outn vbpc loadn $w] $n]

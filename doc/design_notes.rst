@@ -298,6 +298,129 @@ folding current by up to 2 points (40.7, 45.4, 48.9 and 39.8 % on the
 schematic, 39.6, 43.3, 47.9 and 40.3 % extracted). The noise estimate is 120.4 uV on the schematic and 119.8 uV
 extracted, and the offset sigma of the 30 samples 1.95 mV against 2.38 mV.
 
+Layout symmetry of the core
+---------------------------
+
+In the first drawing of gs_ota every row had the same track order, so the
+coupling of the a and b rows added up on one side instead of cancelling, and
+the n-side switch rows of gs_cmfb were copies of the p-side rows. The redraw
+keeps every device size and changes the arrangement only:
+
+- gs_ota: the b rows of the folding sources and loads hold the swapped units
+  under the reversed source and drain tracks. Each folding row holds 5 units
+  of each side (ABBA), each load row one vctl unit of each side in its middle,
+  and the NMOS cascodes are in ABBA order, starting their tracks with foldn.
+  vctl and vctl0 have spines on both sides.
+- gs_ota: the tail strap runs beside the input pair instead of across its inn
+  units. A p+ ring tied to vss surrounds the pair's well, which has a second
+  tap strip below the devices.
+- gs_cmfb: the n-side switch rows mirror the p-side rows, vcmo and vctl0 have
+  spines on both sides, and the spines of outp and outn and of the refresh
+  plates reach equally far down, since the n-side rows sit above the p-side
+  rows.
+- Both cells: a fill keep-out covers the rows, the ring and the capacitors,
+  and no metal 5 is drawn over the MIM capacitors.
+
+Magic's ``fillblock`` type is written to the metal fill drops of the kit's
+layer map (62/24, 105/52, 107/24, 112/4 and 117/4 for metal 1 to 5). Read back
+from GDS, these layers become obstructions on the metal planes, and Magic's
+extraction takes them as shields. With the keep-out inside gs_ota's GDS the
+extracted wiring fell from 1243 fF to 748 fF (foldp from 96.6 to 37.3 fF), so
+the keep-out is written to ``build/layout/gs_ota_keepout.gds`` and
+``build/layout/gs_cmfb_keepout.gds`` on the origin of each cell, to be merged
+into the macro after extraction. Magic's check of a GDS that holds the
+keep-out also wants the metal1 overlap of via1 on every side, which every via1
+now has. Each cell merged with its keep-out and flattened is clean in Magic's
+full check. Left as an instance of its own over the cell, the keep-out fails
+Magic's hierarchical check against the cell's metal. No sign-off run reads the
+keep-out.
+
+The tables below sum the capacitors of the extracted netlists by net pair
+(wiring only, without the devices' junctions or the MIM plates), from
+``signoff extract signoff/core.toml gs_ota gs_cmfb`` and, for gs_ota,
+``build/venv/bin/python tools/netcaps.py build/extracted/gs_ota.spice --pair outp outn
+--pair foldp foldn --pair loadp loadn --pair inp inn --to vctl vctl0 vbn vdd
+vss``. gs_cmfb has no vbn, so its tables give vcmo instead. "Before" is the
+layout at commit e8ce9e6. Figures are in fF.
+
+gs_ota before:
+
+=====  =====  ====  =====  =====  =====  =====
+Net    Total  vctl  vctl0  vbn    vdd    vss
+=====  =====  ====  =====  =====  =====  =====
+outp   47.44  0.00  0.03   0.01   1.95   6.40
+outn   46.83  0.00  0.03   0.02   1.78   7.79
+foldp  96.65  0.00  0.20   11.04  0.33   49.77
+foldn  94.81  0.28  0.00   15.23  0.34   41.28
+loadp  75.51  2.45  9.21   0.00   41.57  4.27
+loadn  77.75  4.02  19.05  0.00   33.41  1.73
+inp    24.53  0.02  0.00   0.00   0.41   5.37
+inn    25.55  0.03  0.00   0.00   0.43   5.45
+=====  =====  ====  =====  =====  =====  =====
+
+gs_ota after:
+
+=====  =====  ====  =====  =====  =====  =====
+Net    Total  vctl  vctl0  vbn    vdd    vss
+=====  =====  ====  =====  =====  =====  =====
+outp   47.76  0.00  0.03   0.01   1.94   6.64
+outn   47.23  0.00  0.03   0.01   1.77   7.61
+foldp  96.64  0.16  0.16   13.06  0.10   47.44
+foldn  95.83  0.17  0.25   13.04  0.10   45.30
+loadp  77.07  2.65  14.94  0.00   36.86  4.61
+loadn  77.37  2.62  14.98  0.00   37.81  2.38
+inp    24.90  0.02  0.00   0.00   0.12   4.81
+inn    25.59  0.02  0.00   0.00   0.11   4.84
+=====  =====  ====  =====  =====  =====  =====
+
+gs_cmfb before:
+
+=====  =====  ====  =====  ====  ====  =====
+Net    Total  vctl  vctl0  vcmo  vdd   vss
+=====  =====  ====  =====  ====  ====  =====
+outp   24.56  7.68  0.77   0.08  2.38  3.67
+outn   22.09  6.74  0.42   0.00  2.24  3.05
+refp1  48.77  2.33  0.63   5.80  1.97  12.13
+refn1  47.40  2.56  1.15   4.21  3.11  11.15
+refp2  35.13  1.44  2.05   1.18  1.05  7.66
+refn2  33.17  0.92  4.29   0.00  0.94  6.29
+=====  =====  ====  =====  ====  ====  =====
+
+gs_cmfb after:
+
+=====  =====  ====  =====  ====  ====  =====
+Net    Total  vctl  vctl0  vcmo  vdd   vss
+=====  =====  ====  =====  ====  ====  =====
+outp   25.61  7.53  0.65   1.03  2.29  3.48
+outn   26.13  7.58  0.55   1.32  2.24  3.60
+refp1  50.28  2.10  1.18   7.45  1.93  12.04
+refn1  50.45  1.80  1.19   7.30  2.86  11.96
+refp2  37.14  1.06  5.46   0.55  1.02  7.25
+refn2  36.44  0.74  5.24   0.91  1.00  7.02
+=====  =====  ====  =====  ====  ====  =====
+
+The load nodes now see vctl0 within 0.04 fF of each other (9.2 against
+19.1 fF before) and the folding nodes vbn within 0.02 fF (11.0 against
+15.2 fF). In gs_cmfb outp and outn see vctl within 0.05 fF (7.7 against
+6.7 fF). What is left is mostly to the rails: foldp has 2.1 fF more to vss
+than foldn (3.3 fF before the cascode row started with foldn), and outn
+1.0 fF more than outp. The mirrored rows, both-sided spines and
+the ring add wiring: 1243 fF in gs_ota (1192 fF before) and 378 fF in gs_cmfb
+(336 fF). The areas grow from 12106 to 12500 um2 and from 5466 to 5646 um2.
+``signoff run signoff/core.toml`` passes (DRC, LVS, the planted layout fault
+caught by LVS), and its rows on each cell alone, extracted, are:
+
+============================= ======= ======= ======= =======
+Row                           tt      ss      ss_hot  ff
+============================= ======= ======= ======= =======
+ota_a0 (dB)                   73.91   74.69   74.64   73.12
+cmfb_error (mV)               -1.88   -1.48   -1.75   -2.49
+cmfb_ratio                    0.402   0.386   0.382   0.412
+============================= ======= ======= ======= =======
+
+cmfb_ratio rose from 0.368 to 0.397 before to 0.382 to 0.412 with the added
+wiring on the refresh plates, against a limit of 0.5.
+
 Model output that skipped its settling
 --------------------------------------
 

@@ -89,13 +89,13 @@ on each cell alone with its extracted layout.
 | Row (core) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|
 | gs_ota open-loop gain, phase 2 load | 70 dB | 73.9 | 74.7 | 74.6 | 73.1 | ota_open_loop |
-| gs_cmfb settled vctl error | -5 to 5 mV | -1.87 | -1.44 | -1.71 | -2.53 | cmfb_refresh |
-| gs_cmfb share of the error left after one refresh | 0.5 | 0.389 | 0.377 | 0.368 | 0.397 | cmfb_refresh |
+| gs_cmfb settled vctl error | -5 to 5 mV | -1.88 | -1.48 | -1.75 | -2.49 | cmfb_refresh |
+| gs_cmfb share of the error left after one refresh | 0.5 | 0.402 | 0.386 | 0.382 | 0.412 | cmfb_refresh |
 
 | Cell | Area | Picture |
 |---|---|---|
-| gs_ota | 12106 um2 | `doc/gs_ota_layout.png` |
-| gs_cmfb | 5466 um2 | `doc/gs_cmfb_layout.png` |
+| gs_ota | 12500 um2 | `doc/gs_ota_layout.png` |
+| gs_cmfb | 5646 um2 | `doc/gs_cmfb_layout.png` |
 
 Crossings of supply, temperature, skewed process and passives, the 300-sample
 offset run and the wake-hold sweep are in `doc/crossings.rst`,

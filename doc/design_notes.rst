@@ -399,6 +399,11 @@ refp2  37.14  1.06  5.46   0.55  1.02  7.25
 refn2  36.44  0.74  5.24   0.91  1.00  7.02
 =====  =====  ====  =====  ====  ====  =====
 
+The gs_cmfb figures after the redraw are those of its 1 um pfet at vctl. With
+the 3 um pfet of "Settling margin at slow and hot" refp2 and refn2 carry 37.61
+and 36.88 fF, 1.39 and 1.05 fF of it to vctl, and no other figure moves by
+more than 0.06 fF (same commands).
+
 The load nodes now see vctl0 within 0.04 fF of each other (9.2 against
 19.1 fF before) and the folding nodes vbn within 0.02 fF (11.0 against
 15.2 fF). In gs_cmfb outp and outn see vctl within 0.05 fF (7.7 against

@@ -44,7 +44,10 @@ def label_key(label):
     values = {}
     for setting in settings:
         key, _, value = setting.partition("=")
-        values[key] = float(value)
+        try:
+            values[key] = float(value)
+        except ValueError:
+            values[key] = value
     return name, tuple(sorted(values.items()))
 
 
@@ -108,7 +111,8 @@ def judge(value, row):
 
 
 def applies(row, corner_name, locked):
-    if "samples" in row:
+    # rows with samples or with settings of their own are judged at those alone
+    if "samples" in row or "at" in row:
         return False
     if "corners" not in row:
         return True

@@ -47,6 +47,11 @@ rcyc0 cyc0s cyc0 1k
 xseq vdds 0 phi1 rst_n sleep cyc1 cyc0 pd cfrst ready gs_sequencer
 cready ready 0 5f
 
+* vsteps holds breakpoints 50 ps apart from 1 ns before to 4 ns after each phi1 edge, set by the
+* control section: with the 10 ns steps of tran alone the sequencer's flops can miscount
+vsteps steps 0 pwl(0 0 1 0)
+rsteps steps 0 1meg
+
 xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gs_stage
 
 * next-stage load of 2 pF a side
@@ -55,6 +60,20 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 .control
 set num_threads=1
+let edge = 2n
+let start = 25n
+let width = 4.948u
+let points = floor((edge + 5n)/50p) + 1
+let count = 2*ceil(tstop/10u)*points
+let steps = vector(2*count)
+let i = 0
+while i < count
+  let window = floor(i/points)
+  let odd = window - 2*floor(window/2)
+  let steps[2*i] = start - 1n + odd*(edge + width) + 10u*floor(window/2) + 50p*(i - points*window)
+  let i = i + 1
+end
+alter @vsteps[pwl] = steps
 save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc1) v(cyc0)
 tran 10n $&tstop
 set wr_vecnames

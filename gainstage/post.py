@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conversion, noise, settling, spectrum, stability
+from . import conversion, noise, settling, spectrum, stability, wakeup
 from .waveform import MeasurementError, average, crossing, crossings, read_ac_table, read_table, sample
 
 # conversions are read this long before phi2 falls, where the sar samples
@@ -270,7 +270,11 @@ def noise_estimate(directory):
     emit("noise_uv", parts.total_uv)
 
 
-BENCHES = {"stage": stage, "settle": settle, "loop": loop, "thd": thd, "offset": offset, "noise": noise_estimate}
+def sequencer_edges(directory):
+    wakeup.report(directory, supply())
+
+
+BENCHES = {"stage": stage, "sequencer_edges": sequencer_edges, "settle": settle, "loop": loop, "thd": thd, "offset": offset, "noise": noise_estimate}
 
 
 def main(argv):

@@ -1,0 +1,77 @@
+"""Wake-up counts of the sequencer deck (bench/sequencer_edges.sp), read by gainstage.post."""
+
+import numpy as np
+
+from .waveform import MeasurementError, crossings, read_table
+
+PERIOD = 10e-6
+
+# phi1 edges in ns and reset holds in periods, as the deck's control section runs them
+EDGES = (2, 5, 10)
+HOLDS = (1, 2, 3, 4)
+
+# sleep falls twice in every run, and the record ends after the second wake-up of the longest hold
+RELEASES = 2
+STOP = 165e-6
+
+# clock-to-output delays differ by well under a nanosecond, and a miscount moves ready by half a
+# period or more
+TOLERANCE = 0.1e-6
+COLUMNS = ["time", "v(phi1)", "v(sleep)", "v(pd)", "v(ready)"]
+
+
+def run_name(edge, hold):
+    return f"sequencer_{edge}n_{hold}.dat"
+
+
+def wakeups(path, hold, vdd):
+    """Each wake-up of one run as (pd-to-ready time in seconds or None, whether it counted right).
+
+    A wake-up counts right when pd falls exactly once, at the first rising edge of phi1 after sleep
+    falls, ready rises exactly once, hold periods after pd, and neither moves back before sleep
+    rises again or the record ends.
+    """
+    data = read_table(path, COLUMNS)
+    t = data["time"]
+    if t[-1] < STOP * (1 - 1e-6):
+        raise MeasurementError(f"{path.name} ends at {t[-1] * 1e6:.3f} us, before {STOP * 1e6:.0f} us")
+    half = vdd / 2
+    falls = {name: crossings(t, data[f"v({name})"], half, rising=False) for name in ("sleep", "pd", "ready")}
+    rises = {name: crossings(t, data[f"v({name})"], half, rising=True) for name in ("phi1", "sleep", "pd", "ready")}
+    if falls["sleep"].size != RELEASES or rises["sleep"].size != RELEASES - 1:
+        raise MeasurementError(
+            f"{path.name}: sleep fell {falls['sleep'].size} and rose {rises['sleep'].size} times, the "
+            f"deck has {RELEASES} releases")
+
+    results = []
+    for release, end in zip(falls["sleep"], [*rises["sleep"], t[-1]]):
+        def inside(times):
+            return times[(times > release) & (times < end)]
+
+        pd_falls, ready_rises, clock = inside(falls["pd"]), inside(rises["ready"]), inside(rises["phi1"])
+        if pd_falls.size != 1 or ready_rises.size != 1:
+            results.append((None, False))
+            continue
+        wake = ready_rises[0] - pd_falls[0]
+        right = (not inside(rises["pd"]).size and not inside(falls["ready"]).size and clock.size > 0
+                 and abs(pd_falls[0] - clock[0]) < TOLERANCE and abs(wake - hold * PERIOD) < TOLERANCE)
+        results.append((wake, right))
+    return results
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def report(directory, vdd):
+    """Prints each wake-up's pd-to-ready time in us and the number of wake-ups counted wrong."""
+    miscounts = 0
+    for edge in EDGES:
+        for hold in HOLDS:
+            for number, (wake, right) in enumerate(wakeups(directory / run_name(edge, hold), hold, vdd), start=1):
+                miscounts += not right
+                if wake is not None:
+                    emit(f"wake_edge{edge}_hold{hold}_{number}_us", wake * 1e6)
+    emit("miscounts", miscounts)

@@ -400,9 +400,21 @@ refn2  36.44  0.74  5.24   0.91  1.00  7.02
 =====  =====  ====  =====  ====  ====  =====
 
 The gs_cmfb figures after the redraw are those of its 1 um pfet at vctl. With
-the 3 um pfet of "Settling margin at slow and hot" refp2 and refn2 carry 37.61
-and 36.88 fF, 1.39 and 1.05 fF of it to vctl, and no other figure moves by
-more than 0.06 fF (same commands).
+the 3 um pfet of "Settling margin at slow and hot" refp2 and refn2 carry
+37.61 and 36.88 fF, 1.39 and 1.05 fF of it to vctl, and no other figure moves
+by more than 0.06 fF (same commands). The 4 um pfet tried and dropped in
+"Miscounts of the sequencer in ngspice" gave, with the same commands:
+
+=====  =====  ====  =====  ====  ====  =====
+Net    Total  vctl  vctl0  vcmo  vdd   vss
+=====  =====  ====  =====  ====  ====  =====
+outp   25.94  7.56  0.66   1.03  2.38  3.48
+outn   26.45  7.61  0.56   1.32  2.31  3.58
+refp1  50.66  2.22  1.20   7.51  1.97  12.13
+refn1  50.83  1.84  1.21   7.36  2.92  12.09
+refp2  38.09  1.57  5.48   0.54  1.15  7.52
+refn2  37.36  1.22  5.26   0.93  1.15  7.19
+=====  =====  ====  =====  ====  ====  =====
 
 The load nodes now see vctl0 within 0.04 fF of each other (9.2 against
 19.1 fF before) and the folding nodes vbn within 0.02 fF (11.0 against
@@ -650,12 +662,140 @@ mean of the last five sampled common modes):
 
 The 3 um pfet centres the range best. The switches at vctl are not in the
 path of the switch_ron row, which stays 8.31 kOhm at ss.
+These figures, and those of the attempts above, come from ``tran`` steps of
+up to 10 ns across the clock edges. With steps of 50 ps there the sampled
+common mode moved up by 1.2 to 1.5 mV (see "Miscounts of the sequencer in
+ngspice").
 
 With the reference 10% low the step settles in 2.89 / 3.14 / 3.44 / 2.70 us
 (``--at iref=0.9u``, the project's row ``settle_iref_low``), and 30 mismatch
 samples at ss_hot settle in 2.98 to 3.31 us with the least folding current
 between 45.7 and 50.8% (``signoff sim signoff/gainstage.toml settle --corner
 ss_hot --samples 30``). Both were 3.997 us and 3.861 us before.
+
+Miscounts of the sequencer in ngspice
+-------------------------------------
+
+The stage bench simulated the sequencer's kit cells with ``tran 10n``, so
+steps of up to 10 ns crossed the phi1 edges. In a trial at ff with a hold of 4,
+count0 toggled at a falling phi1 edge and ready rose 30 us after pd fell, and
+no row noticed.
+
+``bench/sequencer_edges.sp`` runs the sequencer's gate netlist alone: two
+wake-ups for each hold of 1 to 4 (cycles 0 to 3) at phi1 edges of 2, 5 and
+10 ns, with the stage bench's 1 kOhm drivers and estimated pin loads. Its post
+(``gainstage/wakeup.py``) prints each pd-to-ready time and ``miscounts``, the
+wake-ups in which pd did not fall once at the first phi1 rise after sleep fell,
+or ready did not rise once, hold periods later; the project's row
+``sequencer_count`` allows none. With ``tran 10n`` alone at tt
+(``signoff sim signoff/gainstage.toml sequencer_edges --corner tt``), 13 of the
+24 wake-ups miscounted, all at edges of 5 and 10 ns: at 10 ns ready rose
+2 ns after pd for a hold of 1, after 10 us for a hold of 2, 20 and 10 us for a
+hold of 3 and 20 and 30 us for a hold of 4. The count also depended on the
+history of the run: the case of 5 ns edges and a hold of 3 counted right in a
+deck of its own and wrong inside the deck's loop.
+
+Three integrations were tried on four of the failing cases (5 ns with holds
+of 3 and 4, 10 ns with holds of 1 and 2) at tt, each in a deck of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - Wake-ups counted right
+     - Time of one case (16 runs sharing 8 cores)
+   * - ``tran 10n`` (as before)
+     - 3 of 8
+     - 52 s
+   * - ``option method=gear``
+     - 5 of 8
+     - 48 s
+   * - ``option trtol=1``
+     - 8 of 8
+     - 51 s
+   * - breakpoints every 50 ps from 1 ns before to 4 ns after each phi1 edge
+     - 8 of 8
+     - 131 s
+
+A tighter truncation tolerance counted right here, but it bounds no step, so
+nothing shows that it would at another corner or edge. The breakpoints do: no
+step across a phi1 edge is longer than 50 ps, the step with which the
+sequencer had counted right at every edge in the review's runs. Each deck
+holds an unloaded source, ``vsteps``, whose PWL corners its control section
+writes with a short loop (``alter @vsteps[pwl]``) for the deck's own clock.
+A PWL with ``r=0`` repeating one period was tried first and dropped: from the
+second period on ngspice kept only part of its breakpoints.
+
+With the breakpoints, ``signoff sim signoff/gainstage.toml sequencer_edges
+--corner tt,ss,ss_hot,ff`` counted every one of the 96 wake-ups right:
+10.0, 20.0, 30.0 and 40.0 us for holds of 1 to 4 at every edge and corner
+(``miscounts = 0``). The deck takes about 11 minutes a corner with the four
+corners sharing the machine, against about 5 minutes at tt before. The
+planted fault ``tests/faults/coarse_clock_steps.patch`` removes the
+breakpoints from a copy, and the row must then fail.
+
+The stage bench takes the same breakpoints at its phi1 edges. Both its
+wake-ups now count 40 us at every corner, and its post refuses a wake-up whose
+pd-to-ready time differs from the hold that the cycles pins program. The finer
+steps at phi1, where S1 and S3 open and the refresh switches leave vctl, moved
+the common-mode figures and left the differential ones (gs_ota and gs_cmfb
+extracted, tt / ss / ss_hot / ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 ns steps
+     - 50 ps across phi1 edges
+   * - vocm_sampled (mV)
+     - 2.68 / -2.07 / -2.89 / 0.79
+     - 4.14 / -0.55 / -1.67 / 1.99
+   * - wake_vocm (mV)
+     - 2.98 / 2.46 / 2.36 / 2.53
+     - 3.08 / 2.51 / 2.38 / 2.52
+   * - gain (V/V)
+     - 3.9949 / 3.9954 / 3.9953 / 3.9943
+     - 3.9949 / 3.9953 / 3.9952 / 3.9943
+
+The same breakpoints at the phi2 edges as well moved vocm_sampled at tt by
+0.015 mV more (4.138 mV) and took 9.3 against 6.9 minutes, so the stage bench
+keeps them at phi1 alone. The other transient benches (settle, thd, offset)
+still take ``tran`` steps of 5 or 10 ns across the clock edges; their figures
+are differential and were not rerun with finer steps.
+
+With the finer steps the sampled common mode at tt lies 0.86 mV inside the
+project's 5 mV. A pfet of 4 um at vctl, against the 3 um kept since "Settling
+margin at slow and hot", centred it again in the stage bench (same command,
+gs_ota and gs_cmfb extracted, tt / ss / ss_hot / ff), but moved gs_cmfb's own
+refresh error out of its row (``signoff run signoff/core.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - pfet at vctl 3 um (kept)
+     - pfet at vctl 4 um
+   * - vocm_sampled (mV)
+     - 4.14 / -0.55 / -1.67 / 1.99
+     - 3.04 / -1.46 / -2.54 / -0.43
+   * - wake_vocm (mV)
+     - 3.08 / 2.51 / 2.38 / 2.52
+     - 3.13 / 2.51 / 2.39 / 2.53
+   * - ipd (nA)
+     - 1.86 / 1.52 / 2.16 / 7.98
+     - 1.85 / 1.52 / 2.15 / 8.07
+   * - pm_cm (degrees, loop bench)
+     - 90.4 to 90.9
+     - 92.0 / 92.1 / 92.3 / 91.8
+   * - cmfb_error (mV, cmfb_refresh bench)
+     - -1.88 / -1.48 / -1.75 / -2.49
+     - -2.57 to -5.46, -5.46 at ff (row: within 5 mV)
+
+The cell bench holds the outputs through 1 kOhm and runs gs_cmfb with its
+own phase order, so the wider pfet's kick as it leaves vctl lands in its
+settled error. The 3 um pfet stays; the stage's sampled common mode keeps its
+0.86 mV at tt, and the cell bench's figure was taken with ``tran`` steps of
+10 ns and was not rerun with finer ones.
 
 Open figures
 ------------

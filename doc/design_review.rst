@@ -283,8 +283,14 @@ run outside CI and its results recorded.
    * - RV6
      - No fill keep-out over the pair, the arrays and the capacitors.
      - minor
-     - A fill blockage over them, and no metal 5 over the capacitors.
-     - Now: layout script.
+     - A fill blockage over them, and no metal 5 over the capacitors. The
+       blockage is a GDS of its own per cell
+       (``build/layout/CELL_keepout.gds``), to be merged at assembly,
+       because inside the cell's GDS the extraction took it as shields
+       (design notes, "Layout symmetry of the core").
+     - Now: layout script; each cell merged with its keep-out was clean in
+       Magic's full DRC in a run outside sign-off (design notes). No
+       sign-off run reads the keep-out.
    * - RV7
      - The sequencer's final GDS had 14 licon.8a errors in the
        clkdlybuf4s15_1 port buffers under Magic's full DRC, from the flow
@@ -313,8 +319,13 @@ run outside CI and its results recorded.
        10 ns, and at ff with a hold of 4 ready came 30 us after pd fell
        instead of 40, which no row noticed.
      - serious
-     - See the design notes, "Miscounts of the sequencer in ngspice". The
-       stage post refuses a wake-up whose pd-to-ready time differs from the
-       hold that its cycles pins program.
-     - Now: stage bench wake rows, stage post tests, and the sequencer
-       deck at clock edges of 2, 5 and 10 ns at every corner.
+     - The stage bench and a new deck of the sequencer alone set
+       breakpoints every 50 ps across each phi1 edge, so no step across an
+       edge exceeds 50 ps (design notes, "Miscounts of the sequencer in
+       ngspice"). The stage post refuses a wake-up whose pd-to-ready time
+       differs from the hold that its cycles pins program.
+     - Now: the project's row ``sequencer_count`` (the sequencer deck, two
+       wake-ups at each hold of 1 to 4 and phi1 edges of 2, 5 and 10 ns,
+       every corner: no miscount), the stage bench's wake rows, reader
+       tests (``tests/test_wakeup.py``, ``tests/test_stage.py``) and the
+       planted fault ``coarse_clock_steps``, which removes the breakpoints.

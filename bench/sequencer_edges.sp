@@ -9,9 +9,9 @@ vphi1 phi1s 0 pulse(0 {vdd} 25n 2n 2n 4.948u 10u)
 rphi1 phi1s phi1 1k
 cphi1 phi1 0 5f
 
-* release at 25 us, sleep 22 us after the latest ready and release 23 us later
+* release at 25 us, sleep 5 us after the latest ready (hold 4) and release 10 us later
 vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})
-vsleep sleeps 0 pwl(0 {vdd} 25u {vdd} 25.002u 0 92u 0 92.002u {vdd} 115u {vdd} 115.002u 0)
+vsleep sleeps 0 pwl(0 {vdd} 25u {vdd} 25.002u 0 75u 0 75.002u {vdd} 85u {vdd} 85.002u 0)
 rrst rsts rst_n 1k
 rsleep sleeps sleep 1k
 
@@ -50,8 +50,8 @@ foreach edge 2n 5n 10n
     alter vcyc1 $&high
     alter vcyc0 $&low
     let points = floor((edge + 5n)/50p) + 1
-    let count = 2*17*points
-    let steps = vector(2*count)
+    let count = 2*14*points
+    let steps = 0*vector(2*count)
     let i = 0
     while i < count
       let window = floor(i/points)
@@ -60,7 +60,7 @@ foreach edge 2n 5n 10n
       let i = i + 1
     end
     alter @vsteps[pwl] = steps
-    tran 10n 165u
+    tran 10n 135u
     wrdata sequencer_{$edge}_{$hold}.dat v(phi1) v(sleep) v(pd) v(ready)
   end
 end

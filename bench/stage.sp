@@ -65,7 +65,7 @@ let start = 25n
 let width = 4.948u
 let points = floor((edge + 5n)/50p) + 1
 let count = 2*ceil(tstop/10u)*points
-let steps = vector(2*count)
+let steps = 0*vector(2*count)
 let i = 0
 while i < count
   let window = floor(i/points)

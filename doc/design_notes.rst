@@ -436,7 +436,10 @@ cmfb_ratio                    0.402   0.386   0.382   0.412
 ============================= ======= ======= ======= =======
 
 cmfb_ratio rose from 0.368 to 0.397 before to 0.382 to 0.412 with the added
-wiring on the refresh plates, against a limit of 0.5.
+wiring on the refresh plates, against a limit of 0.5. These rows are those of
+the 1 um pfet at vctl. With the 3 um pfet the same run gives cmfb_error -2.81 /
+-2.16 / -2.49 / -4.40 mV and cmfb_ratio 0.401 / 0.385 / 0.381 / 0.412, and
+ota_a0 is unchanged.
 
 Model output that skipped its settling
 --------------------------------------
@@ -729,10 +732,13 @@ second period on ngspice kept only part of its breakpoints.
 With the breakpoints, ``signoff sim signoff/gainstage.toml sequencer_edges
 --corner tt,ss,ss_hot,ff`` counted every one of the 96 wake-ups right:
 10.0, 20.0, 30.0 and 40.0 us for holds of 1 to 4 at every edge and corner
-(``miscounts = 0``). The deck takes about 11 minutes a corner with the four
-corners sharing the machine, against about 5 minutes at tt before. The
-planted fault ``tests/faults/coarse_clock_steps.patch`` removes the
-breakpoints from a copy, and the row must then fail.
+(``miscounts = 0``). The deck took about 11 minutes a corner with the four
+corners sharing the machine, against about 5 minutes at tt before, so its
+second sleep was then moved from 22 to 5 us after the latest ready and the
+record from 165 to 135 us. With that schedule the same command again counted
+all 96 right, and without the breakpoints 8 of the 24 at tt miscounted, at
+5 and 10 ns edges. The planted fault ``tests/faults/coarse_clock_steps.patch``
+removes the breakpoints from a copy, and the row must then fail.
 
 The stage bench takes the same breakpoints at its phi1 edges. Both its
 wake-ups now count 40 us at every corner, and its post refuses a wake-up whose
@@ -763,7 +769,7 @@ keeps them at phi1 alone. The other transient benches (settle, thd, offset)
 still take ``tran`` steps of 5 or 10 ns across the clock edges; their figures
 are differential and were not rerun with finer steps.
 
-With the finer steps the sampled common mode at tt lies 0.86 mV inside the
+With the finer steps the sampled common mode at tt lies 0.88 mV inside the
 project's 5 mV. A pfet of 4 um at vctl, against the 3 um kept since "Settling
 margin at slow and hot", centred it again in the stage bench (same command,
 gs_ota and gs_cmfb extracted, tt / ss / ss_hot / ff), but moved gs_cmfb's own
@@ -785,22 +791,27 @@ refresh error out of its row (``signoff run signoff/core.toml``):
      - 1.86 / 1.52 / 2.16 / 7.98
      - 1.85 / 1.52 / 2.15 / 8.07
    * - pm_cm (degrees, loop bench)
-     - 90.4 to 90.9
+     - 91.9 / 92.1 / 92.2 / 91.8
      - 92.0 / 92.1 / 92.3 / 91.8
    * - cmfb_error (mV, cmfb_refresh bench)
-     - -1.88 / -1.48 / -1.75 / -2.49
+     - -2.81 / -2.16 / -2.49 / -4.40
      - -2.57 to -5.46, -5.46 at ff (row: within 5 mV)
 
 The cell bench holds the outputs through 1 kOhm and runs gs_cmfb with its
 own phase order, so the wider pfet's kick as it leaves vctl lands in its
-settled error. The 3 um pfet stays; the stage's sampled common mode keeps its
-0.86 mV at tt, and the cell bench's figure was taken with ``tran`` steps of
-10 ns and was not rerun with finer ones.
+settled error. The 3 um pfet stays. Both figures are left with thin room: the
+stage's sampled common mode 0.88 mV at tt and the cell's refresh error 0.60 mV
+at ff. The cell bench's figures were taken with ``tran`` steps of 10 ns and
+were not rerun with finer ones.
 
 Open figures
 ------------
 
-The stretch noise row is missed: 119.8 uVrms against 100 uVrms at tt, of
-which 85.8 uV is the OTA's and 83.7 uV the sampled kT/C (noise bench, tt,
-gs_ota and gs_cmfb extracted). The three attempts above show it out of reach
-within the headroom of the output stacks at ss_hot.
+The stretch noise row is missed: 124.7 uVrms against 100 uVrms at tt, of
+which 92.4 uV is the OTA's and 83.7 uV the sampled kT/C (noise bench, tt,
+gs_ota and gs_cmfb extracted, ``signoff run signoff/gainstage.toml``). It was
+119.8 uV (85.8 uV of the OTA) before Cr left the outputs in phase 2 (see
+"Settling margin at slow and hot"): the lighter load in phase 2 widens the
+bandwidth over which the OTA's noise is integrated. The three attempts of
+"Noise of the folding and load devices" show it out of reach within the
+headroom of the output stacks at ss_hot.

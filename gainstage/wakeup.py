@@ -12,7 +12,7 @@ HOLDS = (1, 2, 3, 4)
 
 # sleep falls twice in every run, and the record ends after the second wake-up of the longest hold
 RELEASES = 2
-STOP = 165e-6
+STOP = 135e-6
 
 # clock-to-output delays differ by well under a nanosecond, and a miscount moves ready by half a
 # period or more

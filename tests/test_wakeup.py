@@ -11,8 +11,8 @@ from gainstage.waveform import MeasurementError
 ROOT = Path(__file__).parent.parent
 VDD = 1.8
 PERIOD = 10e-6
-RELEASES = (25.002e-6, 115.002e-6)
-SLEEP = 92.002e-6
+RELEASES = (25.002e-6, 85.002e-6)
+SLEEP = 75.002e-6
 
 
 def clock_rise(after):
@@ -87,7 +87,7 @@ def test_pd_at_the_wrong_edge_and_a_second_ready_are_miscounts(tmp_path):
     write_run(tmp_path / "late.dat", 2, pd_edges=late)
     assert [right for _, right in wakeup.wakeups(tmp_path / "late.dat", 2, VDD)] == [False, True]
 
-    write_run(tmp_path / "twice.dat", 1, extra_ready=(140e-6, 141e-6))
+    write_run(tmp_path / "twice.dat", 1, extra_ready=(120e-6, 121e-6))
     assert [right for _, right in wakeup.wakeups(tmp_path / "twice.dat", 1, VDD)] == [True, False]
 
 
@@ -97,8 +97,8 @@ def test_a_wake_up_without_ready_has_no_time_and_is_a_miscount(tmp_path):
 
 
 def test_a_short_record_or_a_missing_run_fails(tmp_path):
-    write_run(tmp_path / "short.dat", 1, stop=150e-6)
-    with pytest.raises(MeasurementError, match="before 165 us"):
+    write_run(tmp_path / "short.dat", 1, stop=120e-6)
+    with pytest.raises(MeasurementError, match="before 135 us"):
         wakeup.wakeups(tmp_path / "short.dat", 1, VDD)
 
     write_all(tmp_path)

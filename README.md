@@ -31,41 +31,45 @@ tt (1.8 V, 27 C), ss (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff (1.98 V,
 
 | Row (specification) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|
-| Closed-loop gain | 3.98 to 4.02 V/V | 3.9947 | 3.9950 | 3.9948 | 3.9941 | stage |
+| Closed-loop gain | 3.98 to 4.02 V/V | 3.9949 | 3.9953 | 3.9953 | 3.9943 | stage |
 | Active current, reference excluded | 20 uA at tt | 18.26 | 17.89 | 17.98 | 18.67 | stage |
-| Power-down current, macro alone | 100 nA at ff | 1.8 | 1.5 | 2.1 | 7.6 | stage |
-| Release of power-down to ready | 50 us | 30.0 | 30.0 | 30.0 | 30.0 | stage |
-| Differential error at ready | 0.1 % | 0.0061 | 0.0033 | 0.021 | 0.0038 | stage |
-| Common-mode error at ready | 10 mV | 6.9 | 7.7 | 7.0 | 4.2 | stage |
-| Settling of the 1 V step to 0.1 % | 4 us | 3.07 | 3.31 | 3.62 | 2.88 | settle |
-| Least folding current, % of quiescent | 20 % | 39.6 | 43.3 | 47.9 | 40.3 | settle |
-| Phase margin, differential loop | 60 deg | 89.3 | 90.1 | 89.6 | 89.1 | loop |
-| Phase margin, CMFB loop | 50 deg | 89.1 | 89.2 | 89.6 | 89.1 | loop |
-| THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -92.4 | | | | thd |
-| Offset sigma, input-referred, 30 samples | 3 mV | 2.38 | | | | offset |
-| Noise estimate, input-referred (stretch) | 100 uVrms at tt | 119.8, missed | | | | noise |
-| Model against transistors, settled 1 V step | 2 mV at tt | 0.0057 | | | | model |
-| SNDR on the model, 1024 samples (stretch) | 56 dB at tt | 59.09 | | | | model |
+| Power-down current, macro alone | 100 nA at ff | 1.9 | 1.5 | 2.2 | 8.0 | stage |
+| Release of power-down to ready | 50 us | 40.0 | 40.0 | 40.0 | 40.0 | stage |
+| Differential error at ready | 0.1 % | 0.0039 | 0.011 | 0.0080 | 0.0045 | stage |
+| Common-mode error at ready | 10 mV | 3.1 | 2.5 | 2.4 | 2.5 | stage |
+| Settling of the 1 V step to 0.1 % | 4 us | 2.61 | 2.85 | 3.13 | 2.45 | settle |
+| Least folding current, % of quiescent | 20 % | 39.1 | 43.1 | 47.5 | 39.0 | settle |
+| Phase margin, differential loop | 60 deg | 89.1 | 90.0 | 89.5 | 88.9 | loop |
+| Phase margin, CMFB loop | 50 deg | 91.9 | 92.1 | 92.2 | 91.8 | loop |
+| THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -89.5 | | | | thd |
+| Offset sigma, input-referred, 30 samples | 3 mV | 1.74 | | | | offset |
+| Noise estimate, input-referred (stretch) | 100 uVrms at tt | 124.7, missed | | | | noise |
+| Model against transistors, settled 1 V step | 2 mV at tt | 0.00063 | | | | model |
+| SNDR on the model, 1024 samples (stretch) | 56 dB at tt | 58.75 | | | | model |
 
 The project's own rows, from the same run:
 
 | Row (project) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|
 | Mid-rail switch resistance at vdd/2 | 10 kOhm | 0.83 | 8.31 | 3.31 | 0.32 | switch |
-| Gain at the 1 V step (the burst) | 3.98 to 4.02 V/V | 3.9938 | 3.9919 | 3.9846 | 3.9935 | stage |
-| Sampled output common mode against vdd/2 | -5 to 5 mV | 0.31 | -1.25 | -1.07 | 3.07 | stage |
-| Settling, every one of 30 mismatch samples | 4 us | 2.89 to 3.28 | | | | settle |
-| Least folding current, every one of 30 samples | 20 % | 37.2 to 43.5 | | | | settle |
+| Gain at the 1 V step (the burst) | 3.98 to 4.02 V/V | 3.9935 | 3.9917 | 3.9848 | 3.9932 | stage |
+| Sampled output common mode against vdd/2 | -5 to 5 mV | 4.12 | -0.55 | -1.67 | 1.99 | stage |
+| Settling with iref 10 % low (0.9 uA) | 4 us | 2.89 | 3.14 | 3.44 | 2.70 | settle |
+| Settling, every one of 30 mismatch samples | 4 us | 2.47 to 2.78 | | 2.98 to 3.30 | | settle |
+| Least folding current, every one of 30 samples | 20 % | 37.5 to 42.8 | | | | settle |
+| Sequencer's gate netlist, miscounted wake-ups of 24 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
 
 The stage bench also prints the common-mode step between the phases
-(`vocm_step_mv`: 0.5, 2.3, 2.7 and -1.1 mV at tt, ss, ss_hot and ff). The
+(`vocm_step_mv`: -1.8, 0.3, 2.2 and 3.6 mV at tt, ss, ss_hot and ff). The
 wake-up figures are the worse of two wake-ups in one run, the first from the
 operating point asleep and the second after a burst and a 53 us sleep, both
-with a reset hold of 3 cycles. The noise figure is an estimate from `.noise` in
+with the default reset hold of 4 periods (cycles = 3). The stage bench and the
+sequencer deck place a breakpoint every 50 ps across each phi1 edge, so that
+ngspice cannot miscount the sequencer's flops (see the design notes). The noise figure is an estimate from `.noise` in
 the phase 2 state plus the sampled kT/C, because ngspice has no periodic noise
-analysis and its devices are silent in transient. At tt the OTA gives 85.8 uV
+analysis and its devices are silent in transient. At tt the OTA gives 92.4 uV
 of it and the kT/C 83.7 uV. The offset run uses 30 fixed-seed mismatch samples
-(range -6.0 to 5.3 mV).
+(range -3.2 to 3.2 mV).
 
 The logic rows come from the same run. They have no corner, because Icarus and
 the flow's own slow and fast corners bear on them alone.
@@ -89,8 +93,8 @@ on each cell alone with its extracted layout.
 | Row (core) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|
 | gs_ota open-loop gain, phase 2 load | 70 dB | 73.9 | 74.7 | 74.6 | 73.1 | ota_open_loop |
-| gs_cmfb settled vctl error | -5 to 5 mV | -1.88 | -1.48 | -1.75 | -2.49 | cmfb_refresh |
-| gs_cmfb share of the error left after one refresh | 0.5 | 0.402 | 0.386 | 0.382 | 0.412 | cmfb_refresh |
+| gs_cmfb settled vctl error | -5 to 5 mV | -2.81 | -2.16 | -2.49 | -4.40 | cmfb_refresh |
+| gs_cmfb share of the error left after one refresh | 0.5 | 0.401 | 0.385 | 0.381 | 0.412 | cmfb_refresh |
 
 | Cell | Area | Picture |
 |---|---|---|
@@ -129,6 +133,7 @@ applied to a copy, and checks that each one fails its row:
 | `fold_two_fingers` | the vbn reference of gs_bias fed by two tail fingers instead of three | fold |
 | `vbp_two_fingers` | the vbp reference diode of gs_bias drawn with two fingers instead of one | settle |
 | `ready_early` | ready raised one edge before cfrst falls | seq_bench |
+| `coarse_clock_steps` | the sequencer deck without its 50 ps breakpoints across the phi1 edges | sequencer_count |
 | `layout_tail_via` | a missing via on the tail connection in the layout script | LVS of the core |
 
 `.ci/run` installs the system packages that the project uses and calls `make`

@@ -229,6 +229,11 @@ hold for every sample:
   mode, so this stays open in the pending list as the project's own item,
   after the three attempts below.
 
+The latest ``make mismatch``, after Cr left the outputs in phase 2 and the
+core was redrawn, gives the gain at the step between 3.959 and 4.047 (21 of
+30 outside) and the sampled common mode between -21.5 and 22.5 mV (sigma
+10.0 mV, 19 of 30 outside), with the offset sigma 1.941 mV over 300 samples.
+
 The attempts ran the stage deck of samples 1 to 8 at tt, cut to 140 us, with
 the internal nodes saved, and read the common mode at the end of phase 2
 after the first wake-up. On the schematic as built, those samples gave -9.3

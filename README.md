@@ -104,8 +104,8 @@ on each cell alone with its extracted layout.
 Crossings of supply, temperature, skewed process and passives, the 300-sample
 offset run and the wake-hold sweep are in `doc/crossings.rst`,
 `doc/mismatch.rst` and `doc/wake_holds.rst`. Under mismatch the sampled output
-common mode spreads with a sigma of 9.9 mV about vdd/2 at tt (-21.6 to
-17.4 mV over 30 samples of `make mismatch`, extracted core), so the next stage
+common mode spreads with a sigma of 10.0 mV about vdd/2 at tt (-21.5 to
+22.5 mV over 30 samples of `make mismatch`, extracted core), so the next stage
 should not rely on it within 5 mV; this stays open in `signoff/pending`.
 
 Every part of the specification is built, and `signoff run` ends in SIGNOFF

@@ -78,7 +78,7 @@ the flow's own slow and fast corners bear on them alone.
 |---|---|---|---|
 | Sequencer testbench around the model, failed checks | 0 | 0 of 1983 | sequencer |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | sequencer |
-| Routing and DRC violations, stock OpenROAD flow | 0 | 0 | flow |
+| Routing, antenna and DRC violations (KLayout, and Magic full DRC of the final GDS), stock OpenROAD flow | 0 | 0 | flow |
 | Worst setup slack, slow and fast, 5 % derate | 0 ns | 7998.08 | flow |
 | Worst hold slack, slow and fast, 5 % derate | 0 ns | 0.275 | flow |
 

@@ -271,7 +271,16 @@ def noise_estimate(directory):
 
 
 def sequencer_edges(directory):
-    wakeup.report(directory, supply())
+    """Each wake-up's pd-to-ready time in us and the number of wake-ups counted wrong."""
+    vdd, miscounts = supply(), 0
+    for edge in wakeup.EDGES:
+        for hold in wakeup.HOLDS:
+            runs = wakeup.wakeups(directory / wakeup.run_name(edge, hold), hold, vdd)
+            for number, (wake, right) in enumerate(runs, start=1):
+                miscounts += not right
+                if wake is not None:
+                    emit(f"wake_edge{edge}_hold{hold}_{number}_us", wake * 1e6)
+    emit("miscounts", miscounts)
 
 
 BENCHES = {"stage": stage, "sequencer_edges": sequencer_edges, "settle": settle, "loop": loop, "thd": thd, "offset": offset, "noise": noise_estimate}

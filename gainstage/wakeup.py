@@ -1,7 +1,5 @@
 """Wake-up counts of the sequencer deck (bench/sequencer_edges.sp), read by gainstage.post."""
 
-import numpy as np
-
 from .waveform import MeasurementError, crossings, read_table
 
 PERIOD = 10e-6
@@ -57,21 +55,3 @@ def wakeups(path, hold, vdd):
                  and abs(pd_falls[0] - clock[0]) < TOLERANCE and abs(wake - hold * PERIOD) < TOLERANCE)
         results.append((wake, right))
     return results
-
-
-def emit(name, value):
-    if not np.isfinite(value):
-        raise MeasurementError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
-
-
-def report(directory, vdd):
-    """Prints each wake-up's pd-to-ready time in us and the number of wake-ups counted wrong."""
-    miscounts = 0
-    for edge in EDGES:
-        for hold in HOLDS:
-            for number, (wake, right) in enumerate(wakeups(directory / run_name(edge, hold), hold, vdd), start=1):
-                miscounts += not right
-                if wake is not None:
-                    emit(f"wake_edge{edge}_hold{hold}_{number}_us", wake * 1e6)
-    emit("miscounts", miscounts)

@@ -692,7 +692,8 @@ no row noticed.
 ``bench/sequencer_edges.sp`` runs the sequencer's gate netlist alone: two
 wake-ups for each hold of 1 to 4 (cycles 0 to 3) at phi1 edges of 2, 5 and
 10 ns, with the stage bench's 1 kOhm drivers and estimated pin loads. Its post
-(``gainstage/wakeup.py``) prints each pd-to-ready time and ``miscounts``, the
+(``gainstage.post`` reading the runs with ``gainstage/wakeup.py``) prints each
+pd-to-ready time and ``miscounts``, the
 wake-ups in which pd did not fall once at the first phi1 rise after sleep fell,
 or ready did not rise once, hold periods later; the project's row
 ``sequencer_count`` allows none. With ``tran 10n`` alone at tt
@@ -733,6 +734,13 @@ holds an unloaded source, ``vsteps``, whose PWL corners its control section
 writes with a short loop (``alter @vsteps[pwl]``) for the deck's own clock.
 A PWL with ``r=0`` repeating one period was tried first and dropped: from the
 second period on ngspice kept only part of its breakpoints.
+
+The first version of the loop filled the PWL with ``vector(2*count)``, whose
+entries are 0, 1, 2 and so on, and wrote only the times, so the unloaded
+source stepped up to over 10 kV by the end of the run (seen in the operating
+point of ``steps``). It drew no current that mattered and the counts were
+right, but a one-case deck timed the same with the values at zero (61 s either
+way), and the loop now starts from ``0*vector(2*count)``.
 
 With the breakpoints, ``signoff sim signoff/gainstage.toml sequencer_edges
 --corner tt,ss,ss_hot,ff`` counted every one of the 96 wake-ups right:

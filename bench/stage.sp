@@ -52,7 +52,14 @@ cready ready 0 5f
 vsteps steps 0 pwl(0 0 1 0)
 rsteps steps 0 1meg
 
-xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gs_stage
+* gain setting, static while awake: gain1 gain0 of 00, 01, 10, 11 give 1, 2, 4, 8
+.param gain=4
+vgain1 gain1s 0 {gain>3 ? vdd : 0}
+vgain0 gain0s 0 {(gain==2 || gain==8) ? vdd : 0}
+rgain1 gain1s gain1 1k
+rgain0 gain0s gain0 1k
+
+xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gain1 gain0 gs_stage
 
 * next-stage load of 2 pF a side
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62

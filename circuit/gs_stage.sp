@@ -1,5 +1,5 @@
 * gs_stage: the analog macro
-.subckt gs_stage vdd vss inp inn outp outn iref phi1 phi2 pd cfrst
+.subckt gs_stage vdd vss inp inn outp outn iref phi1 phi2 pd cfrst gain1 gain0
 
 xbias vdd vss iref pd vbp vbpc vbn vbnc vctl0 vcmi vcmo gs_bias
 xphase vdd vss phi1 phi2 pd cfrst ps psb pa pab pr prb c1 c1b c2 c2b gs_phase

@@ -1,4 +1,4 @@
-gs_stage settling: 1 v differential step, the sixth phase 2 held for 20 us
+gs_stage settling: 1 v differential step, the sixth phase 2 held for two periods or 20 us
 .include ../circuit/gs_stage.sp
 
 vdd vdd 0 {vdd}
@@ -7,32 +7,44 @@ vref vref 0 {vdd}
 .param iref=1u
 iref vref iref dc {iref}
 
-* five normal periods, then phase 2 held from 55 us to the end
-vphi1 phi1s 0 pwl(0 0 25n 0 27n {vdd} 4.975u {vdd} 4.977u 0
-+ 10.025u 0 10.027u {vdd} 14.975u {vdd} 14.977u 0 20.025u 0 20.027u {vdd} 24.975u {vdd} 24.977u 0
-+ 30.025u 0 30.027u {vdd} 34.975u {vdd} 34.977u 0 40.025u 0 40.027u {vdd} 44.975u {vdd} 44.977u 0
-+ 50.025u 0 50.027u {vdd} 54.975u {vdd} 54.977u 0)
-vphi2 phi2s 0 pwl(0 0 5.025u 0 5.027u {vdd} 9.975u {vdd} 9.977u 0
-+ 15.025u 0 15.027u {vdd} 19.975u {vdd} 19.977u 0 25.025u 0 25.027u {vdd} 29.975u {vdd} 29.977u 0
-+ 35.025u 0 35.027u {vdd} 39.975u {vdd} 39.977u 0 45.025u 0 45.027u {vdd} 49.975u {vdd} 49.977u 0
-+ 55.025u 0 55.027u {vdd})
+* clock period, a parameter for the slower and faster settings
+.param period=10u
+* the held phase 2 lasts at least two clock periods
+.param hold={max(20u, 2*period)}
+.csparam tstop={5.5*period+25n+hold}
+
+* five normal periods, then phase 2 held from the sixth on
+vphi1 phi1s 0 pwl(0 0 {25n} 0 {25n+2n} {vdd} {period/2-25n} {vdd} {period/2-25n+2n} 0
++ {1*period+25n} 0 {1*period+25n+2n} {vdd} {1*period+period/2-25n} {vdd} {1*period+period/2-25n+2n} 0
++ {2*period+25n} 0 {2*period+25n+2n} {vdd} {2*period+period/2-25n} {vdd} {2*period+period/2-25n+2n} 0
++ {3*period+25n} 0 {3*period+25n+2n} {vdd} {3*period+period/2-25n} {vdd} {3*period+period/2-25n+2n} 0
++ {4*period+25n} 0 {4*period+25n+2n} {vdd} {4*period+period/2-25n} {vdd} {4*period+period/2-25n+2n} 0
++ {5*period+25n} 0 {5*period+25n+2n} {vdd} {5*period+period/2-25n} {vdd} {5*period+period/2-25n+2n} 0)
+vphi2 phi2s 0 pwl(0 0 {period/2+25n} 0 {period/2+25n+2n} {vdd} {1*period-25n} {vdd} {1*period-25n+2n} 0
++ {1*period+period/2+25n} 0 {1*period+period/2+25n+2n} {vdd} {2*period-25n} {vdd} {2*period-25n+2n} 0
++ {2*period+period/2+25n} 0 {2*period+period/2+25n+2n} {vdd} {3*period-25n} {vdd} {3*period-25n+2n} 0
++ {3*period+period/2+25n} 0 {3*period+period/2+25n+2n} {vdd} {4*period-25n} {vdd} {4*period-25n+2n} 0
++ {4*period+period/2+25n} 0 {4*period+period/2+25n+2n} {vdd} {5*period-25n} {vdd} {5*period-25n+2n} 0
++ {5*period+period/2+25n} 0 {5*period+period/2+27n} {vdd})
 rphi1 phi1s phi1 1k
 rphi2 phi2s phi2 1k
 
 * awake from the start, feedback capacitors held in reset for three periods
 vpd pds 0 0
-vcfrst cfrsts 0 pwl(0 {vdd} 30.025u {vdd} 30.027u 0)
+vcfrst cfrsts 0 pwl(0 {vdd} {3*period+25n} {vdd} {3*period+27n} 0)
 rpd pds pd 1k
 rcfrst cfrsts cfrst 1k
 
+* gain setting, static while awake: gain1 gain0 of 00, 01, 10, 11 give 1, 2, 4, 8
+.param gain=4
+
+* input for a 1 v differential output at every gain
 .param vcm={vdd/2}
-vinp inps 0 {vcm+0.125}
-vinn inns 0 {vcm-0.125}
+vinp inps 0 {vcm+0.5/gain}
+vinn inns 0 {vcm-0.5/gain}
 rinp inps inp 1k
 rinn inns inn 1k
 
-* gain setting, static while awake: gain1 gain0 of 00, 01, 10, 11 give 1, 2, 4, 8
-.param gain=4
 vgain1 gain1s 0 {gain>3 ? vdd : 0}
 vgain0 gain0s 0 {(gain==2 || gain==8) ? vdd : 0}
 rgain1 gain1s gain1 1k
@@ -61,7 +73,7 @@ xfoldn foldn_m foldn_g foldn_s 0 sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={n
 .control
 set num_threads=1
 save v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn) v(xdut.xota.tail) v(xdut.xota.tailc)
-tran 5n 75u
+tran 5n $&tstop
 set wr_vecnames
 set wr_singlescale
 option numdgt=9

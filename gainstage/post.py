@@ -164,7 +164,11 @@ def settle(directory):
     t = data["time"]
     vod = data["v(outp)"] - data["v(outn)"]
 
-    start = crossings(t, data["v(phi2)"], vdd / 2, rising=True)[-1]
+    rises = crossings(t, data["v(phi2)"], vdd / 2, rising=True)
+    if rises.size < 3:
+        raise MeasurementError("fewer than three phase 2 edges, so the clock period is unknown")
+    start = rises[-1]
+    period = float(np.median(np.diff(rises)))
     emit("settle_us", settling.settling_time(t, vod, start, 1e-3) * 1e6)
     emit("vod_final_v", vod[-1])
 
@@ -181,7 +185,7 @@ def settle(directory):
 
     # tail headroom once the reset hold is over, source and cascode apart
     # the deck releases cfrst two and a half periods before the step's phase 2
-    awake = t >= start - 2.5 * PERIOD
+    awake = t >= start - 2.5 * period
     emit("tail_vsd_min_v", np.min(vdd - data["v(xdut.xota.tailc)"][awake]))
     emit("tail_cascode_vsd_min_v", np.min((data["v(xdut.xota.tailc)"] - data["v(xdut.xota.tail)"])[awake]))
 

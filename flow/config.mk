@@ -11,7 +11,7 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/gs_sequencer.sv
 export SDC_FILE = $(FLOW_DIR)/gs_sequencer.sdc
 
 # the flow would scrape the SDC's period in ns and read it as ps
-export ABC_CLOCK_PERIOD_IN_PS = 10000000
+export ABC_CLOCK_PERIOD_IN_PS = 5000000
 
 # The platform's own copy of the cell layouts is older than the kit's, and its clkdlybuf4s15_1
 # fails licon.8a in Magic. The platform sets GDS_FILES after this file is read, so override it.

@@ -2,7 +2,8 @@ source /opt/signoff/sdc.tcl
 
 current_design gs_sequencer
 
-set period 10000.0
+# the fastest clock, the 200 kS/s burst setting
+set period 5000.0
 set input_share 0.2
 set output_share 0.2
 

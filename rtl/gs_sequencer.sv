@@ -17,7 +17,7 @@ module gs_sequencer (
 
   // sleep is released asynchronously to clk and is not synchronised. Only pd has a D input that
   // differs from its reset value at release, so a recovery violation delays wake-up by at most one
-  // clock, and a metastable pd has a whole 10 us period to resolve before the count samples it.
+  // clock, and a metastable pd has a whole period, 5 us at the fastest clock, to resolve before the count samples it.
   always_ff @(posedge clk or negedge awake_n)
     if (!awake_n) pd <= 1'b1;
     else          pd <= 1'b0;

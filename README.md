@@ -14,9 +14,29 @@ over process, supply and temperature. In power-down every bias line is clamped
 to the rail that turns its devices off, and every switch phase is frozen at its
 first gate, so only leakage flows.
 
-The datasheet (`doc/datasheet.rst`) gives the block diagram, the pins, the
-timing of the phases and of the wake-up, the electrical characteristics over
-the corners, the model and the layout.
+```
+                 +----------------------------------------------------------+
+   iref -------->| gs_bias  vbp vbpc vbn vbnc vctl0 ------------+           |
+                 |          vcmo, vcmi = vdd/10 --+             |           |
+                 |                                v             v           |
+   inp, inn ---->| gs_switch <---> gs_caps <---> gs_ota  ----+------------->|--> outp, outn
+                 |  S1 S2 S3 S4    Cs groups,     ^          |  (2 pF load) |
+                 |  mode switches  Cf units       | vctl     v              |
+                 |     ^                        gs_cmfb <-- outputs         |
+   phi1, phi2 -->| gs_phase --(ps pa pr, c1 c2)--> switches and CMFB        |
+   pd, cfrst --->|  (gated by pd at the first gate)                         |
+   gain[1:0] --->|  gain decoder --> mode switches                          |
+                 +----------------------------------------------------------+
+                       ^ pd, cfrst
+   clk (phi1), rst_n,  |
+   sleep, cycles ---> gs_sequencer (sky130_fd_sc_hd) ---> ready
+```
+
+The pins `gain[1:0]` select a gain of 1, 2, 4 or 8 and may change only while
+pd is high. Gain 4 is the setting of the specification. The datasheet
+(`doc/datasheet.rst`) gives the pins, the timing of the phases and of the
+wake-up, the modes, the electrical characteristics over the corners, the model
+and the layout.
 
 ## Results
 
@@ -79,8 +99,8 @@ the flow's own slow and fast corners bear on them alone.
 | Sequencer testbench around the model, failed checks | 0 | 0 of 1983 | sequencer |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | sequencer |
 | Routing, antenna and DRC violations (KLayout, and Magic full DRC of the final GDS), stock OpenROAD flow | 0 | 0 | flow |
-| Worst setup slack, slow and fast, 5 % derate | 0 ns | 7998.08 | flow |
-| Worst hold slack, slow and fast, 5 % derate | 0 ns | 0.275 | flow |
+| Worst setup slack, slow and fast, 5 % derate, 5 us clock | 0 ns | 3998.06 | flow |
+| Worst hold slack, slow and fast, 5 % derate, 5 us clock | 0 ns | 0.283 | flow |
 
 The model's parameters come from block simulations at the same corner, and the
 model bench runs at tt, where its rows are. `make linearity` runs it at every

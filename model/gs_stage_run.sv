@@ -6,10 +6,17 @@ module gs_stage_run;
 
   parameter real VDD = 1.8;
   parameter real GAIN = 4.0;
+  parameter real GAIN_1 = 1.0;
+  parameter real GAIN_2 = 2.0;
+  parameter real GAIN_8 = 8.0;
   parameter real STEP_INPUT_V = 0.25;
   parameter real CUBIC_PER_V2 = 0.0;
   parameter real GBW_HZ = 2.4e6;
   parameter real BETA = 0.167;
+  parameter real BETA_1 = 0.36;
+  parameter real BETA_2 = 0.27;
+  parameter real BETA_8 = 0.09;
+  parameter logic [1:0] SETTING = 2'b10;
   parameter real SLEW_V_PER_US = 1.35;
   parameter real OFFSET_V = 0.0;
   parameter real NOISE_VRMS = 0.0;
@@ -23,9 +30,11 @@ module gs_stage_run;
   logic phi2 = 1'b0;
   logic pd = 1'b0;
   logic cfrst = 1'b1;
+  logic [1:0] gain = SETTING;
 
   gs_stage #(
     .VDD(VDD), .GAIN(GAIN), .STEP_INPUT_V(STEP_INPUT_V), .CUBIC_PER_V2(CUBIC_PER_V2), .GBW_HZ(GBW_HZ), .BETA(BETA), .SLEW_V_PER_US(SLEW_V_PER_US),
+    .GAIN_1(GAIN_1), .GAIN_2(GAIN_2), .GAIN_8(GAIN_8), .BETA_1(BETA_1), .BETA_2(BETA_2), .BETA_8(BETA_8),
     .OFFSET_V(OFFSET_V), .NOISE_VRMS(NOISE_VRMS), .SEED(SEED)
   ) dut (.*);
 

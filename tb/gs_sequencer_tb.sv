@@ -26,12 +26,13 @@ module gs_sequencer_tb;
   logic sleep = 1'b1;
   logic [1:0] cycles = 2'd3;
   logic pd, cfrst, ready;
+  logic [1:0] gain = 2'b10;
   real inp = VDD / 2.0 + VIN / 2.0;
   real inn = VDD / 2.0 - VIN / 2.0;
   real outp, outn;
 
   gs_sequencer sequencer (.clk(phi1), .rst_n, .sleep, .cycles, .pd, .cfrst, .ready);
-  gs_stage stage (.inp, .inn, .phi1, .phi2, .pd, .cfrst, .outp, .outn);
+  gs_stage stage (.inp, .inn, .phi1, .phi2, .pd, .cfrst, .gain, .outp, .outn);
 
   integer checks = 0;
   integer failures = 0;

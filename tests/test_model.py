@@ -58,6 +58,24 @@ def test_model_settles_to_its_transfer(tmp_path):
     assert vod[1:] == pytest.approx(expected, abs=1e-5)
 
 
+def test_gain_pins_pick_the_setting(tmp_path):
+    parameters = {"GAIN_1": 0.998, "GAIN_2": 1.997, "GAIN": 3.99, "GAIN_8": 7.97, "CUBIC_PER_V2": -0.005, "GBW_HZ": 10e6}
+    for setting, gain, step in ((0, 0.998, 1.0), (1, 1.997, 0.5), (2, 3.99, 0.25), (3, 7.97, 0.125)):
+        vod = run(tmp_path / str(setting), dict(parameters, SETTING=setting), [(step, 1), (step, 0), (step / 4, 0)])
+        # each setting's own gain at its 1 v step, and the curvature scaled to the same output
+        assert vod[1] == pytest.approx(gain * step, abs=2e-5)
+        assert vod[2] == pytest.approx(model.transfer(0.0625, gain, -0.005, 0.0) * step * 4, abs=2e-5)
+
+
+def test_wider_settings_settle_with_their_own_beta(tmp_path):
+    # at beta 0.09 against 0.36 the same loop leaves a larger error at the sampling instant
+    base = {"GBW_HZ": 1.5e6, "SLEW_V_PER_US": 10.0, "BETA_1": 0.36, "BETA_8": 0.09, "GAIN_1": 1.0, "GAIN_8": 8.0}
+    fast = run(tmp_path / "fast", dict(base, SETTING=0), [(1.0, 0)])
+    slow = run(tmp_path / "slow", dict(base, SETTING=3), [(0.125, 0)])
+    assert abs(fast[0] - 1.0) < 1e-4
+    assert abs(slow[0] - 1.0) > 1e-3
+
+
 def test_model_slews_then_settles(tmp_path):
     # 0.2 V/us for 1 V leaves 0.8 V to slew in 4 us, then 0.93 us of single-pole decay
     gbw, beta, slew = 1.0e6, 0.2, 0.2

@@ -171,6 +171,8 @@ def settle(directory):
     period = float(np.median(np.diff(rises)))
     emit("settle_us", settling.settling_time(t, vod, start, 1e-3) * 1e6)
     emit("vod_final_v", vod[-1])
+    # the deck's input is 1 V over the nominal gain, so the step's gain error is the output's
+    emit("step_gain_error_pct", (vod[-1] - 1.0) * 100)
 
     # over the last 2 us of phase 1, because the probe alternates by a few percent from point to point
     quiescent = settling.quiescent_level(t, (data["i(vfoldp)"] + data["i(vfoldn)"]) / 2, start)

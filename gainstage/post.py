@@ -271,15 +271,20 @@ def noise_estimate(directory):
 
 
 def sequencer_edges(directory):
-    """Each wake-up's pd-to-ready time in us and the number of wake-ups counted wrong."""
-    vdd, miscounts = supply(), 0
-    for edge in wakeup.EDGES:
-        for hold in wakeup.HOLDS:
-            runs = wakeup.wakeups(directory / wakeup.run_name(edge, hold), hold, vdd)
-            for number, (wake, right) in enumerate(runs, start=1):
-                miscounts += not right
-                if wake is not None:
-                    emit(f"wake_edge{edge}_hold{hold}_{number}_us", wake * 1e6)
+    """Each wake-up's pd-to-ready time in us and the number of wake-ups counted wrong, in one run."""
+    vdd = supply()
+    path = directory / wakeup.RECORD
+    pins = read_table(path, ["time", "v(cyc1)", "v(cyc0)"])
+    hold = programmed_hold(pins["time"], pins, vdd, pins["time"][-1])
+    wanted = os.environ.get("SIGNOFF_HOLD")
+    if wanted is not None and float(wanted) != hold:
+        raise MeasurementError(f"the run was asked for a hold of {wanted}, and the cycles pins program {hold}")
+
+    miscounts = 0
+    for number, (wake, right) in enumerate(wakeup.wakeups(path, hold, vdd), start=1):
+        miscounts += not right
+        if wake is not None:
+            emit(f"wake{number}_us", wake * 1e6)
     emit("miscounts", miscounts)
 
 

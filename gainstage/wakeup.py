@@ -4,13 +4,10 @@ from .waveform import MeasurementError, crossings, read_table
 
 PERIOD = 10e-6
 
-# phi1 edges in ns and reset holds in periods, as the deck's control section runs them
-EDGES = (2, 5, 10)
-HOLDS = (1, 2, 3, 4)
+RECORD = "sequencer.dat"
 
-# sleep falls twice in every run, and the record ends after the second wake-up of the longest hold
+# sleep falls twice in every run
 RELEASES = 2
-STOP = 135e-6
 
 # clock-to-output delays differ by well under a nanosecond, and a miscount moves ready by half a
 # period or more
@@ -18,8 +15,9 @@ TOLERANCE = 0.1e-6
 COLUMNS = ["time", "v(phi1)", "v(sleep)", "v(pd)", "v(ready)"]
 
 
-def run_name(edge, hold):
-    return f"sequencer_{edge}n_{hold}.dat"
+def stop(hold):
+    """End of the deck's record, half a period after the second ready."""
+    return (5.5 + 2 * hold) * PERIOD
 
 
 def wakeups(path, hold, vdd):
@@ -31,8 +29,9 @@ def wakeups(path, hold, vdd):
     """
     data = read_table(path, COLUMNS)
     t = data["time"]
-    if t[-1] < STOP * (1 - 1e-6):
-        raise MeasurementError(f"{path.name} ends at {t[-1] * 1e6:.3f} us, before {STOP * 1e6:.0f} us")
+    wanted = stop(hold)
+    if t[-1] < wanted * (1 - 1e-6):
+        raise MeasurementError(f"{path.name} ends at {t[-1] * 1e6:.3f} us, before {wanted * 1e6:.0f} us")
     half = vdd / 2
     falls = {name: crossings(t, data[f"v({name})"], half, rising=False) for name in ("sleep", "pd", "ready")}
     rises = {name: crossings(t, data[f"v({name})"], half, rising=True) for name in ("phi1", "sleep", "pd", "ready")}

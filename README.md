@@ -57,15 +57,18 @@ The project's own rows, from the same run:
 | Settling with iref 10 % low (0.9 uA) | 4 us | 2.89 | 3.14 | 3.44 | 2.70 | settle |
 | Settling, every one of 30 mismatch samples | 4 us | 2.47 to 2.78 | | 2.98 to 3.30 | | settle |
 | Least folding current, every one of 30 samples | 20 % | 37.5 to 42.8 | | | | settle |
-| Sequencer's gate netlist, miscounted wake-ups of 24 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
+| Sequencer's gate netlist, miscounted wake-ups, holds of 2 to 4 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
+| Sequencer's gate netlist, miscounted wake-ups, hold of 1 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
 
 The stage bench also prints the common-mode step between the phases
 (`vocm_step_mv`: -1.8, 0.3, 2.2 and 3.6 mV at tt, ss, ss_hot and ff). The
 wake-up figures are the worse of two wake-ups in one run, the first from the
 operating point asleep and the second after a burst and a 53 us sleep, both
 with the default reset hold of 4 periods (cycles = 3). The stage bench and the
-sequencer deck place a breakpoint every 50 ps across each phi1 edge, so that
-ngspice cannot miscount the sequencer's flops (see the design notes). The noise figure is an estimate from `.noise` in
+sequencer deck place a breakpoint every 50 ps across each phi1 edge while the
+sequencer counts (and, in the stage bench, through the ten conversions after
+each ready), so that ngspice cannot miscount the sequencer's flops (see the
+design notes). The noise figure is an estimate from `.noise` in
 the phase 2 state plus the sampled kT/C, because ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt the OTA gives 92.4 uV
 of it and the kT/C 83.7 uV. The offset run uses 30 fixed-seed mismatch samples
@@ -133,7 +136,7 @@ applied to a copy, and checks that each one fails its row:
 | `fold_two_fingers` | the vbn reference of gs_bias fed by two tail fingers instead of three | fold |
 | `vbp_two_fingers` | the vbp reference diode of gs_bias drawn with two fingers instead of one | settle |
 | `ready_early` | ready raised one edge before cfrst falls | seq_bench |
-| `coarse_clock_steps` | the sequencer deck without its 50 ps breakpoints across the phi1 edges | sequencer_count |
+| `coarse_clock_steps` | the sequencer deck without its 50 ps breakpoints across the phi1 edges | sequencer_count_hold1 |
 | `layout_tail_via` | a missing via on the tail connection in the layout script | LVS of the core |
 
 `.ci/run` installs the system packages that the project uses and calls `make`

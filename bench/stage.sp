@@ -10,34 +10,41 @@ vref vref 0 {vdd}
 .param iref=1u
 iref vref iref dc {iref}
 
-* two-phase 100 kHz clock, 50 ns gaps, through the driver impedance
-vphi1 phi1s 0 pulse(0 {vdd} 25n 2n 2n 4.948u 10u)
-vphi2 phi2s 0 pulse(0 {vdd} 5.025u 2n 2n 4.948u 10u)
+* two-phase clock, 100 kHz by default, 50 ns gaps, through the driver impedance
+.param period=10u
+vphi1 phi1s 0 pulse(0 {vdd} 25n 2n 2n {period/2 - 52n} {period})
+vphi2 phi2s 0 pulse(0 {vdd} {period/2 + 25n} 2n 2n {period/2 - 52n} {period})
 rphi1 phi1s phi1 1k
 rphi2 phi2s phi2 1k
 
-* schedule after the first release, timed from each ready, which comes hold periods after pd falls
+* schedule in periods: release at 2.5, ready hold periods after the next phi1 rise, ten
+* conversions, sleep for 5.3, release, ready, ten conversions, then five dc levels of two each
 .param hold=4
-.param ready1={30.025u + 10u*hold}
-.param sleep2={ready1 + 101.975u}
-.param wake2={sleep2 + 53u}
-.param ready2={wake2 + 5.025u + 10u*hold}
-.param levels={ready2 + 100.475u}
-.param tstop={levels + 99.5u}
+.param ready1={(3 + hold)*period + 25n}
+.param sleep2={ready1 + 10.2*period - 25n}
+.param wake2={sleep2 + 5.3*period}
+.param ready2={wake2 + (0.5 + hold)*period + 25n}
+.param levels={ready2 + 10.05*period - 25n}
+.param tstop={levels + 9.95*period}
 .csparam tstop={tstop}
+.csparam period={period}
+.csparam hold={hold}
 
 * input at vdd/2: 0.25 V for both bursts, then dc levels for the gain
 .param vcm={vdd/2}
-vinp inps 0 pwl(0 {vcm+0.125} 10n {vcm-0.075} 20u {vcm-0.075} 20.01u {vcm-0.0375} 40u {vcm-0.0375}
-+ 40.01u {vcm} 60u {vcm} 60.01u {vcm+0.0375} 80u {vcm+0.0375} 80.01u {vcm+0.075}) td={levels}
-vinn inns 0 pwl(0 {vcm-0.125} 10n {vcm+0.075} 20u {vcm+0.075} 20.01u {vcm+0.0375} 40u {vcm+0.0375}
-+ 40.01u {vcm} 60u {vcm} 60.01u {vcm-0.0375} 80u {vcm-0.0375} 80.01u {vcm-0.075}) td={levels}
+vinp inps 0 pwl(0 {vcm+0.125} 10n {vcm-0.075} {2*period} {vcm-0.075} {2*period+10n} {vcm-0.0375}
++ {4*period} {vcm-0.0375} {4*period+10n} {vcm} {6*period} {vcm} {6*period+10n} {vcm+0.0375}
++ {8*period} {vcm+0.0375} {8*period+10n} {vcm+0.075}) td={levels}
+vinn inns 0 pwl(0 {vcm-0.125} 10n {vcm+0.075} {2*period} {vcm+0.075} {2*period+10n} {vcm+0.0375}
++ {4*period} {vcm+0.0375} {4*period+10n} {vcm} {6*period} {vcm} {6*period+10n} {vcm-0.0375}
++ {8*period} {vcm-0.0375} {8*period+10n} {vcm-0.075}) td={levels}
 rinp inps inp 1k
 rinn inns inn 1k
 
 * sequencer: reset pulse, sleep windows, cycles = hold - 1
 vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})
-vsleep sleeps 0 pwl(0 {vdd} 25u {vdd} 25.002u 0 {sleep2} 0 {sleep2+2n} {vdd} {wake2} {vdd} {wake2+2n} 0)
+vsleep sleeps 0 pwl(0 {vdd} {2.5*period} {vdd} {2.5*period+2n} 0 {sleep2} 0 {sleep2+2n} {vdd}
++ {wake2} {vdd} {wake2+2n} 0)
 rrst rsts rst_n 1k
 rsleep sleeps sleep 1k
 vcyc1 cyc1s 0 {vdd*floor((hold-1)/2)}
@@ -47,8 +54,10 @@ rcyc0 cyc0s cyc0 1k
 xseq vdds 0 phi1 rst_n sleep cyc1 cyc0 pd cfrst ready gs_sequencer
 cready ready 0 5f
 
-* vsteps holds breakpoints 50 ps apart from 1 ns before to 4 ns after each phi1 edge, set by the
-* control section: with the 10 ns steps of tran alone the sequencer's flops can miscount
+* vsteps holds breakpoints 50 ps apart from 1 ns before to 4 ns after each phi1 edge from each
+* release to the tenth conversion after its ready, set by the control section: with the coarse
+* steps of tran alone the sequencer's flops can miscount, and the sampled common mode moves by
+* up to 1.5 mV
 vsteps steps 0 pwl(0 0 1 0)
 rsteps steps 0 1meg
 
@@ -69,20 +78,25 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 set num_threads=1
 let edge = 2n
 let start = 25n
-let width = 4.948u
+let width = period/2 - 52n
 let points = floor((edge + 5n)/50p) + 1
-let count = 2*ceil(tstop/10u)*points
+let periods = hold + 10
+let count = 2*2*periods*points
 let steps = 0*vector(2*count)
 let i = 0
 while i < count
   let window = floor(i/points)
   let odd = window - 2*floor(window/2)
-  let steps[2*i] = start - 1n + odd*(edge + width) + 10u*floor(window/2) + 50p*(i - points*window)
+  let cycle = floor(window/2)
+  let k = 3 + cycle + 6*floor(cycle/periods)
+  let steps[2*i] = start - 1n + odd*(edge + width) + period*k + 50p*(i - points*window)
   let i = i + 1
 end
 alter @vsteps[pwl] = steps
 save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc1) v(cyc0)
-tran 10n $&tstop
+
+* steps of up to 50 ns between the breakpoints; the design notes compare them with 10 ns steps
+tran 10n $&tstop 0 50n
 set wr_vecnames
 set wr_singlescale
 option numdgt=9

@@ -16,7 +16,7 @@ from .waveform import MeasurementError, average, crossing, crossings, read_ac_ta
 # conversions are read this long before phi2 falls, where the sar samples
 SAMPLE_LEAD = 20e-9
 
-# clock period of the benches, 100 kHz
+# clock period of the benches that run at 100 kHz alone
 PERIOD = 10e-6
 
 # nominal capacitors of one half, for the kT/C part of the noise estimate
@@ -76,12 +76,30 @@ def conversions(t, data, vdd, after, count=None):
     return Conversions(outp - outn, (outp + outn) / 2, vid, resetp - resetn, (resetp + resetn) / 2, instants)
 
 
+def clock_period(t, phi1, phi2, vdd):
+    """Period of the two-phase clock from its rising edges, which must be evenly spaced."""
+    periods = []
+    for name, phase in (("phi1", phi1), ("phi2", phi2)):
+        rises = crossings(t, phase, vdd / 2, rising=True)
+        if rises.size < 3:
+            raise MeasurementError(f"{name} rose {rises.size} times, too few for its period")
+        spacing = np.diff(rises)
+        if np.ptp(spacing) > 1e-3 * spacing.mean():
+            raise MeasurementError(
+                f"{name} rises {spacing.min() * 1e6:.4f} to {spacing.max() * 1e6:.4f} us apart, not evenly")
+        periods.append(spacing.mean())
+    if abs(periods[0] - periods[1]) > 1e-3 * periods[0]:
+        raise MeasurementError("phi1 and phi2 have different periods")
+    return float(np.mean(periods))
+
+
 def stage(directory):
     vdd = supply()
     names = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
              "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc1)", "v(cyc0)"]
     data = read_table(directory / "stage.dat", names)
     t = data["time"]
+    period = clock_period(t, data["v(phi1)"], data["v(phi2)"], vdd)
 
     pd_falls = crossings(t, data["v(pd)"], vdd / 2, rising=False)
     pd_rises = crossings(t, data["v(pd)"], vdd / 2, rising=True)
@@ -101,7 +119,7 @@ def stage(directory):
             raise MeasurementError(f"ready rose before pd fell in wake-up {number}")
         # a miscounting sequencer would shift every wake figure, so its count is checked first
         hold = programmed_hold(t, data, vdd, release)
-        if abs((ready - release) - hold * PERIOD) > 0.05 * PERIOD:
+        if abs((ready - release) - hold * period) > 0.05 * period:
             raise MeasurementError(
                 f"ready rose {(ready - release) * 1e6:.2f} us after pd fell in wake-up {number}, "
                 f"but the cycles pins program a hold of {hold} periods")
@@ -143,7 +161,7 @@ def stage(directory):
         raise MeasurementError(f"{len(levels)} dc levels found for the gain, three or more expected")
     emit("gain", conversion.gain(levels, outputs))
 
-    burst = (ready_rises[0] + 20e-6, ready_rises[0] + 100e-6)
+    burst = (ready_rises[0] + 2 * period, ready_rises[0] + 10 * period)
     idd = -(data["i(vdd)"] + data["i(vdds)"])
     emit("idd_ua", average(t, idd, *burst) * 1e6)
     emit("idd_macro_ua", average(t, -data["i(vdd)"], *burst) * 1e6)

@@ -12,15 +12,15 @@ COLUMNS = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready
            "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc1)", "v(cyc0)"]
 
 
-def schedule(hold, sleep2=None):
+def schedule(hold, sleep2=None, period=PERIOD):
     """Edges of the stage bench for a hold, as the deck times them."""
-    times = {"pd_fall1": 30.03e-6}
-    times["ready1"] = times["pd_fall1"] + hold * PERIOD
-    times["sleep2"] = times["ready1"] + 101.975e-6 if sleep2 is None else sleep2
-    times["pd_fall2"] = times["sleep2"] + 53e-6 + 5.03e-6
-    times["ready2"] = times["pd_fall2"] + hold * PERIOD
-    times["levels"] = times["ready2"] + 100.475e-6
-    times["stop"] = times["levels"] + 99.5e-6
+    times = {"pd_fall1": 3 * period + 30e-9}
+    times["ready1"] = times["pd_fall1"] + hold * period
+    times["sleep2"] = times["ready1"] + 10.2 * period - 30e-9 if sleep2 is None else sleep2
+    times["pd_fall2"] = times["sleep2"] + 5.8 * period + 30e-9
+    times["ready2"] = times["pd_fall2"] + hold * period
+    times["levels"] = times["ready2"] + 10.05 * period - 30e-9
+    times["stop"] = times["levels"] + 9.95 * period
     return times
 
 
@@ -34,7 +34,8 @@ def steps(edges, start, stop=None):
     return points
 
 
-def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level=None, programmed=None):
+def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level=None, programmed=None,
+                period=PERIOD):
     """A stage.dat with known figures, the two wake-ups' values exchanged by swap.
 
     Burst gain 3.99, dc gain 4.0, CM vdd/2 + 43 mV in phase 1 and vdd/2 + 3 mV or
@@ -43,12 +44,13 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
     change moves the burst input to 0.2 V from that time on. The cycles pins
     program the hold (or `programmed`), or sit at cycles_level (a fraction of vdd).
     """
-    at = schedule(hold, sleep2)
+    at = schedule(hold, sleep2, period)
     stop = at["stop"]
-    periods = int(np.ceil(stop / PERIOD))
+    periods = int(np.ceil(stop / period))
+    half = period / 2
     vcm = VDD / 2
 
-    inputs = [(0.0, 0.25)] + [(at["levels"] + 20e-6 * n + 10e-9, level)
+    inputs = [(0.0, 0.25)] + [(at["levels"] + 2 * period * n + 10e-9, level)
                               for n, level in enumerate([-0.15, -0.075, 0.0, 0.075, 0.15])]
     if change is not None:
         inputs = sorted(inputs + [(change, 0.2)])
@@ -67,21 +69,22 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
 
     phi1, phi2, outp, outn = [], [], [], []
     for k in range(periods):
-        base = k * PERIOD
-        phi1 += [(base + 25e-9, 0), (base + 27e-9, VDD), (base + 4.975e-6, VDD), (base + 4.977e-6, 0)]
-        phi2 += [(base + 5.025e-6, 0), (base + 5.027e-6, VDD), (base + 9.975e-6, VDD), (base + 9.977e-6, 0)]
+        base = k * period
+        phi1 += [(base + 25e-9, 0), (base + 27e-9, VDD), (base + half - 25e-9, VDD), (base + half - 23e-9, 0)]
+        phi2 += [(base + half + 25e-9, 0), (base + half + 27e-9, VDD), (base + period - 25e-9, VDD),
+                 (base + period - 23e-9, 0)]
         wake = wakes[0] if base < at["sleep2"] else wakes[1]
         ready = at["ready1"] if base < at["sleep2"] else at["ready2"]
-        for lo, hi, phase in ((0.03e-6, 4.97e-6, 1), (5.03e-6, 9.97e-6, 2)):
+        for lo, hi, phase in ((30e-9, half - 30e-9, 1), (half + 30e-9, period - 30e-9, 2)):
             if asleep(base + lo):
                 cm, vod = 0.06, 0.0
             elif phase == 1:
                 cm, vod = vcm + 0.043, 0.0
             else:
-                sampled = vid(base + 4.976e-6)
+                sampled = vid(base + half - 24e-9)
                 vod = 3.99 * sampled if base + lo < at["levels"] else 4.0 * sampled + 2e-3
                 cm = wake["cm"]
-                if ready < base + lo < ready + PERIOD:
+                if ready < base + lo < ready + period:
                     vod *= 1 + wake["vod_error"]
                     cm += wake["cm_error"]
             for time in (base + lo, base + hi):
@@ -149,6 +152,16 @@ def test_known_figures_and_the_worse_of_two_in_either_order(tmp_path, swap):
     first, second = (50.0, 80.0) if not swap else (80.0, 50.0)
     assert figures["ipd1_na"] == pytest.approx(first, abs=1e-3)
     assert figures["ipd2_na"] == pytest.approx(second, abs=1e-3)
+
+
+def test_the_period_is_read_from_the_clock(tmp_path):
+    write_stage(tmp_path, period=5e-6)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wake1_us"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["gain_step"] == pytest.approx(3.99, abs=1e-6)
+    assert figures["gain"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(15.3, abs=1e-4)
 
 
 @pytest.mark.parametrize("hold", [1, 2, 3, 4])

@@ -817,6 +817,142 @@ stage's sampled common mode 0.88 mV at tt and the cell's refresh error 0.60 mV
 at ff. The cell bench's figures were taken with ``tran`` steps of 10 ns and
 were not rerun with finer ones.
 
+CI time
+-------
+
+A clean clone took 26 to 28 minutes in CI on 8 cores. Of that, the spec phase
+of ``signoff/gainstage.toml`` took 1103 s and its planted faults 489 s.
+signoff starts the runs in the order of the rows, eight at a time, and a fault
+reruns its row's bench at every corner. The sequencer deck ran its 12
+transients in one run of about 7 minutes a corner. It started 9.3 minutes into
+the spec phase and ended it, and the ``coarse_clock_steps`` fault ran it again
+at four corners.
+
+The sequencer deck now takes one phi1 edge and one hold a run (``.param edge``
+and ``.param hold``), set by ``at`` on its rows, and stops half a period after
+its second ready (75 us for a hold of 1, 135 us for a hold of 4). Its 50 ps
+breakpoints cover only the periods in which the flops are out of reset,
+because sleep holds every flop of the sequencer in reset, and ``tran`` takes
+steps of up to 50 ns elsewhere. The post reads the hold from the cycles pins
+and refuses a run whose ``SIGNOFF_HOLD`` differs. The row is split into
+``sequencer_count`` (holds of 2 to 4) and ``sequencer_count_hold1`` (a hold of
+1), and the fault is aimed at the second. With
+``signoff sim signoff/gainstage.toml sequencer_edges --corner tt,ss,ss_hot,ff``
+every one of the 96 wake-ups counted right (48 runs, 930 CPU-s). With the
+fault's patch applied to a copy, the same command with ``--at hold=1`` missed
+7 wake-ups in 5 of its 12 runs (at tt, ss_hot and ff) in 49 CPU-s.
+
+The stage bench keeps its breakpoints from each release to the tenth
+conversion after ready, where the sequencer counts and the post reads the
+common mode, and takes steps of up to 50 ns. Its schedule is written in clock
+periods (``.param period=10u``), and the post takes the period from the phi1
+and phi2 edges. Figures at tt
+(``signoff sim signoff/gainstage.toml stage --corner tt --samples 0``):
+
+=====================  ==================  ==================
+Figure                 Before (366 CPU-s)  After (203 CPU-s)
+=====================  ==================  ==================
+gain (V/V)             3.9949              3.9952
+gain_step (V/V)        3.9935              3.9943
+idd_ua                 18.265              18.265
+ipd_na                 1.861               1.886
+wake_us                40.0                40.0
+wake_vod_pct           0.0039              0.0007
+wake_vocm_mv           3.082               3.137
+vocm_half_mv           4.123               4.133
+vocm_step_mv           -1.835              -1.835
+=====================  ==================  ==================
+
+The breakpoint windows alone, with the 10 ns steps kept, took 315 CPU-s and
+moved no figure that a row reads by more than 0.2 % (ipd_na 1.865). The 50 ns
+steps then moved wake_vocm_mv by 1.8 % and the other figures by 1.3 % or less,
+apart from wake_vod_pct, which stays below 0.004 % against its 0.1 % row. At
+ss, ss_hot and ff every row of the bench was met, with vocm_half_mv -0.55,
+-1.69 and 1.98 and gain_step 3.9921, 3.9854 and 3.9939, in 208 CPU-s a run on
+average. At
+``--at period=5u`` (200 kS/s) the same command gave gain 3.9901, gain_step
+3.9876, idd_ua 18.35, ipd_na 3.16, wake_us 20.0, wake_vod_pct 0.0016,
+wake_vocm_mv 18.6 and vocm_half_mv 6.59, so the two common-mode rows are
+missed at that rate.
+
+The CPU time of one run at tt was measured on this 8-core machine while other
+jobs shared it, with ``/usr/bin/time`` around ``signoff sim
+signoff/gainstage.toml BENCH --corner tt --samples 0 -j 1`` for the stage and
+sequencer benches, and from the times of each run folder's files for the
+others (the same command with all of them). Runs at the other corners are
+taken as long as at tt, which the sequencer deck's four corners bear out (230
+to 242 s each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs per CI (before / after)
+     - CPU-s per run at tt (before / after)
+     - CPU-min per CI, before
+     - CPU-min per CI, after
+   * - stage
+     - 4
+     - 366 / 203
+     - 24.4
+     - 13.5
+   * - sequencer_edges
+     - 4 / 48
+     - 503 / 10 to 34
+     - 33.5
+     - 15.5
+   * - settle
+     - 68
+     - 32 to 39
+     - 36.7
+     - 36.7
+   * - thd
+     - 1
+     - 177
+     - 3.0
+     - 3.0
+   * - offset
+     - 30
+     - 8
+     - 4.0
+     - 4.0
+   * - model
+     - 1
+     - 65
+     - 1.1
+     - 1.1
+   * - flow
+     - 1
+     - 58
+     - 1.0
+     - 1.0
+   * - loop, noise, switch, sequencer
+     - 10
+     - 1 to 3
+     - 0.3
+     - 0.3
+   * - Total
+     -
+     -
+     - 104
+     - 75.1
+
+The settle bench runs once per corner for its rows (4), for the low reference
+current (4) and for 30 mismatch samples at tt and at ss_hot (60). The
+faults add four settle runs each for ``fold_two_fingers`` and
+``vbp_two_fingers``, one sequencer run for ``ready_early``, and now 12 runs of
+about 4 s for ``coarse_clock_steps``, against 33.5 CPU-min before.
+
+A list schedule of these runs on 8 cores in the order of the rows gives a spec
+phase of 17.2 minutes before (CI measured 18.4) and 9.7 minutes after, close
+to the 9.4 minutes of the total CPU time over 8 cores. No run is longer than
+the stage bench's 3.4 minutes, so the critical path is the total and no
+longer one deck. Scaled by the same 7 %, the spec phase should take about 10.5
+minutes and the faults about 2 minutes (two waves of settle runs and a few
+short ones), which with core.toml and the unit tests gives about 14 minutes
+for the whole CI. The project's rows now start with the settle runs, whose
+single runs are the longest left, then the sequencer runs.
+
 Open figures
 ------------
 

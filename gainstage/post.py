@@ -190,6 +190,43 @@ def settle(directory):
     emit("tail_cascode_vsd_min_v", np.min((data["v(xdut.xota.tailc)"] - data["v(xdut.xota.tail)"])[awake]))
 
 
+HEADROOM_DEVICES = ("tail", "tailc", "fold", "casn", "casp", "load")
+HEADROOM_CURRENTS_UA = (0.25, 0.5, 1.0, 1.4, 1.5)
+
+
+def current_tag(microamps):
+    """Figure suffix of a reference current, 1u4 for 1.4 uA."""
+    whole, _, fraction = f"{microamps:g}".partition(".")
+    return f"{whole}u{fraction or '0'}"
+
+
+def headroom(directory):
+    names = ["iref_ua"] + [f"{device}_{part}" for device in HEADROOM_DEVICES for part in ("vds", "vdsat")]
+    data = read_table(directory / "headroom.dat", names + ["vid", "vctl_gap", "step_vid_mv", "ota_ua", "bias_ua"])
+    for microamps in HEADROOM_CURRENTS_UA:
+        rows = np.nonzero(np.isclose(data["iref_ua"], microamps, atol=1e-3))[0]
+        if rows.size != 1:
+            raise MeasurementError(f"the sweep has no single point at {microamps} uA")
+        row, tag = rows[0], current_tag(microamps)
+        # a servo that ran out of range means the stack could not hold the outputs at all
+        if abs(data["vid"][row]) > 0.05 or abs(data["vctl_gap"][row]) > 0.3:
+            raise MeasurementError(f"the servos did not hold the outputs at {microamps} uA")
+        margins = []
+        for device in HEADROOM_DEVICES:
+            vds, vdsat = data[f"{device}_vds"][row] * 1e3, data[f"{device}_vdsat"][row] * 1e3
+            emit(f"{device}_vds_mv_{tag}", vds)
+            emit(f"{device}_vdsat_mv_{tag}", vdsat)
+            margins.append(vds - vdsat)
+        emit(f"least_margin_mv_{tag}", min(margins))
+        emit(f"step_vid_mv_{tag}", data["step_vid_mv"][row])
+        emit(f"ota_ua_{tag}", data["ota_ua"][row])
+        emit(f"bias_ua_{tag}", data["bias_ua"][row])
+
+    # every branch of gs_bias but the cm ladder mirrors iref, so the ladder is what is left at zero
+    slope, ladder = np.polyfit(data["iref_ua"], data["bias_ua"], 1)
+    emit("ladder_ua", ladder)
+
+
 def loop_gain_curves(directory):
     """Frequencies and the differential and common-mode loop gains from the Tian probe runs."""
     names = ["v(outp)", "v(outn)", "i(vxp)", "i(vxn)"]
@@ -287,7 +324,8 @@ def sequencer_edges(directory):
     emit("miscounts", miscounts)
 
 
-BENCHES = {"stage": stage, "sequencer_edges": sequencer_edges, "settle": settle, "loop": loop, "thd": thd, "offset": offset, "noise": noise_estimate}
+BENCHES = {"stage": stage, "sequencer_edges": sequencer_edges, "settle": settle, "headroom": headroom, "loop": loop,
+           "thd": thd, "offset": offset, "noise": noise_estimate}
 
 
 def main(argv):

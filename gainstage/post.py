@@ -190,7 +190,7 @@ def settle(directory):
     emit("tail_cascode_vsd_min_v", np.min((data["v(xdut.xota.tailc)"] - data["v(xdut.xota.tail)"])[awake]))
 
 
-HEADROOM_DEVICES = ("tail", "tailc", "fold", "casn", "casp", "load")
+HEADROOM_DEVICES = ("tail", "tailc", "fold", "casn", "casp", "load", "pref", "nref")
 HEADROOM_CURRENTS_UA = (0.25, 0.5, 1.0, 1.4, 1.5)
 
 

@@ -13,7 +13,7 @@ def run(bench, directory, **env):
 
 
 def test_missing_run_file_fails_with_a_message(tmp_path):
-    for bench in ("stage", "settle", "loop", "thd", "offset", "noise"):
+    for bench in ("stage", "settle", "headroom", "loop", "thd", "offset", "noise"):
         result = run(bench, tmp_path)
         assert result.returncode == 1, bench
         assert "cannot read" in result.stderr
@@ -26,3 +26,34 @@ def test_unknown_bench_and_missing_folder_fail(tmp_path):
     result = subprocess.run([sys.executable, "-m", "gainstage.post", "stage"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def headroom_table(path, servo_vid=0.0):
+    devices = ("tail", "tailc", "fold", "casn", "casp", "load", "pref", "nref")
+    names = ["i-sweep", "iref_ua"] + [f"{d}_{p}" for d in devices for p in ("vds", "vdsat")]
+    names += ["vid", "vctl_gap", "step_vid_mv", "ota_ua", "bias_ua"]
+    rows = []
+    for step in range(26):
+        iref = 0.25 + 0.05 * step
+        row = [iref * 1e-6, iref] + [0.2, 0.15] * len(devices)
+        row += [servo_vid, 0.01, 0.3 * iref, 15.6 * iref, 1.15 + 2.25 * iref]
+        rows.append(" ".join(f"{value:.7e}" for value in row))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_headroom_prints_margins_and_the_ladder(tmp_path):
+    headroom_table(tmp_path / "headroom.dat")
+    result = run("headroom", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["casn_vds_mv_1u4"]) == 200
+    assert float(figures["least_margin_mv_0u25"]) == 50
+    assert float(figures["step_vid_mv_1u5"]) == 0.45
+    assert abs(float(figures["ladder_ua"]) - 1.15) < 1e-6
+
+
+def test_headroom_fails_when_a_servo_ran_out(tmp_path):
+    headroom_table(tmp_path / "headroom.dat", servo_vid=0.2)
+    result = run("headroom", tmp_path)
+    assert result.returncode == 1
+    assert "servos" in result.stderr

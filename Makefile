@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds linearity datasheet clean
+.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds linearity rates datasheet clean
 
 all: venv rtl layout
 
@@ -62,6 +62,10 @@ wake-holds: venv rtl layout
 
 linearity: venv rtl layout
 	$(PYTHON) tools/linearity.py
+
+# gain 4 at 50 and 25 kS/s with the reference at 0.5 and 0.25 uA, two simulations at once
+rates: venv rtl layout
+	$(PYTHON) tools/rates.py -j 2
 
 # the datasheet's plots, from signoff sim runs into doc/datasheet_*.png
 datasheet: venv rtl layout

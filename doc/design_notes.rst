@@ -817,6 +817,99 @@ stage's sampled common mode 0.88 mV at tt and the cell's refresh error 0.60 mV
 at ff. The cell bench's figures were taken with ``tran`` steps of 10 ns and
 were not rerun with finer ones.
 
+Cascode bias across the reference current
+-----------------------------------------
+
+The cascode gates come from diodes in another inversion level than the
+cascodes: vbpc from a 0.84/15 pfet in strong inversion above 2.5/1 cascodes in
+weak inversion, and vbnc from a 0.7/20 nfet. The concern was that the gap
+between each cascode gate and its source finger's gate would shrink towards
+0.1 V at a low reference and starve the tail, load and folding fingers, and
+grow at a high one and push the cascodes out of saturation at the 1 V step.
+
+The headroom deck (``bench/headroom.sp``) holds the extracted gs_ota's outputs
+at vcmo + 0.5 V and vcmo - 0.5 V, servos the summing nodes and vctl until the
+outputs take no current, and sweeps iref from 0.25 to 1.5 uA. A copy of one
+finger of each stack device, whose terminals follow the probed nodes, gives
+its vdsat. It also prints ``step_vid_mv``, the change of the OTA's input
+between the quiescent outputs and the held step. Over the feedback factor it
+predicts how far the step lands low, for example 0.645 mV against the 3.65 mV
+(0.37%) that the settle bench gives at ss_hot and 1 uA. The deck takes about
+16 s a corner and runs in CI with its figures printed and no row. Drain-source
+voltage less vdsat at ss_hot (``signoff sim signoff/gainstage.toml headroom
+--corner tt,ss,ss_hot,ff --samples 0``):
+
+============== ======== ======= ======= ======= =======
+Device (mV)    0.25 uA  0.5 uA  1 uA    1.4 uA  1.5 uA
+============== ======== ======= ======= ======= =======
+tail source    +60      +66     +83     +97     +100
+folding source +86      +93     +107    +115    +116
+NMOS cascode   +92      +62     +12     -21     -29
+PMOS cascode   +82      +32     -45     -95     -107
+load           +58      +63     +66     +55     +51
+step_vid_mv    0.357    0.355   0.645   1.264   1.467
+============== ======== ======= ======= ======= =======
+
+Over the four corners the OTA's source fingers keep 51 to 117 mV above vdsat
+from 0.25 to 1.5 uA, and the vbp and vbn reference fingers of gs_bias 74 to
+131 mV, so the gaps hold at the low reference. At the high one the stacks run
+out of room instead. At ss_hot the load's vdsat grows from 179 to 214 mV and
+the PMOS cascode's from 111 to 154 mV between 1 and 1.5 uA, which together
+exceed the 0.31 V that each output has at the step. BSIM's vdsat overstates
+what a weak-inversion cascode needs, since the gain at the step holds at 1 uA with
+the PMOS cascode 45 mV below its vdsat.
+
+A bias that tracks the cascodes' inversion level can only move the gaps, so it
+was tried first with ideal gaps. In a copy of the headroom deck at ss_hot vbpc
+was set to vbp less a fixed offset and vbnc to vbn plus a fixed offset, which
+is the most that a tracking bias can do. Some points of the trial did not
+converge and are left out.
+
+=================== ======================== ========================
+Offsets (V)         step_vid_mv at 1 uA      step_vid_mv at 1.5 uA
+=================== ======================== ========================
+as built            0.645 (0.202 and 0.196)  1.467 (0.248 and 0.236)
+0.10 and 0.12       1.103                    1.849
+0.13 and 0.15       0.765                    1.522
+0.16 and 0.15       0.701                    1.460
+0.20 and 0.20       0.644                    1.382
+0.20 and 0.24       0.719                    1.502
+0.28 and 0.20       0.738                    1.369
+=================== ======================== ========================
+
+Less source margin and more cascode margin than as built made the step worse
+at 1 uA and no better at 1.5 uA, and more gap at 0.25 uA made it better (0.240
+against 0.357 mV with 0.20 and 0.24 V). At ss and ff the pair of 0.20 and 0.20
+V gave 0.171 and 0.135 mV at 0.25 uA against 0.400 and 0.356 mV as built, and
+came within 0.06 mV of as built from 1 to 1.5 uA. The drawn bias is at the
+optimum at 1 uA, and the best pair at 1.5 uA takes 7% off the error, which
+would bring the step from 0.785% to about 0.73% low at a 5 us clock. No bias
+reaches 0.5% there, so gs_bias was left as it is and the fault patches stand.
+A gap fixed in volts is also what a bias that follows the cascodes' inversion
+level comes to, since vbpc is then a constant 0.2 V below vbp. That needs a
+drop that does not scale with iref, for example a resistor fed from the
+ladder's current, which would move with vdd. It would halve the step's error
+at 0.25 uA, where the step is already within 0.25% (see "Rates by the
+reference current"). The PMOS stack needs a lower vdsat at the step, which
+means wider load fingers and a redraw of gs_ota, with the wake-up common mode
+to watch (see "Settling at slow and hot").
+
+With this bias the step at a 5 us clock at ss_hot lands at 0.99635, 0.99318
+and 0.99215 V at 1.0, 1.4 and 1.5 uA (``signoff sim signoff/gainstage.toml
+settle --corner ss_hot --samples 0 --at iref=1u,1.4u,1.5u --at period=5u``),
+so by interpolation gain 4 at a 200 kHz clock holds 0.5% at ss_hot up to about
+1.15 uA.
+
+At the lower rates (``make rates``, "Rates by the reference current") gain 4
+settles in 4.63 to 5.85 us at 0.5 uA and a 20 us clock, and in 8.63 to 10.92
+us at 0.25 uA and a 40 us clock, against 8 and 16 us, with the step's gain
+between 3.9908 and 3.9923 and the least folding current between 31.9 and 40.4%
+over the four corners. The CM ladder draws 0.75 to 1.15 uA whatever the
+reference, which is 4.2 to 6.2% of the OTA and bias current at 1 uA and 14.8
+to 20.7% at 0.25 uA. The stage bench was not run at these rates, because its
+deck has no clock period parameter yet, so the active and power-down currents
+and the wake-up there are not shown.
+
 Open figures
 ------------
 

@@ -208,7 +208,7 @@ def headroom(directory):
         if rows.size != 1:
             raise MeasurementError(f"the sweep has no single point at {microamps} uA")
         row, tag = rows[0], current_tag(microamps)
-        # a servo that ran out of range means the stack could not hold the outputs at all
+        # tens of mV at the input steer the pair, so the stacks could not hold the outputs there
         if abs(data["vid"][row]) > 0.05 or abs(data["vctl_gap"][row]) > 0.3:
             raise MeasurementError(f"the servos did not hold the outputs at {microamps} uA")
         margins = []
@@ -223,7 +223,7 @@ def headroom(directory):
         emit(f"bias_ua_{tag}", data["bias_ua"][row])
 
     # every branch of gs_bias but the cm ladder mirrors iref, so the ladder is what is left at zero
-    slope, ladder = np.polyfit(data["iref_ua"], data["bias_ua"], 1)
+    _, ladder = np.polyfit(data["iref_ua"], data["bias_ua"], 1)
     emit("ladder_ua", ladder)
 
 

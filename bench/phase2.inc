@@ -17,14 +17,23 @@ vc1b c1b 0 {vdd}
 vc2 c2 0 {vdd}
 vc2b c2b 0 0
 
+* gain 4, every cs group and both cf units in use
+venb enb 0 {vdd}
+venbb enbb 0 0
+venc enc 0 {vdd}
+vencb encb 0 0
+venf enf 0 {vdd}
+venfb enfb 0 0
+
 vinp inps 0 dc {vdd/2} ac 0
 vinn inns 0 {vdd/2}
 rinp inps inp 1k
 rinn inns inn 1k
 
 xbias vdd 0 iref pd vbp vbpc vbn vbnc vctl0 vcmi vcmo gs_bias
-xsw vdd 0 inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb gs_switch
-xcaps botp botn topp topn outp outn gs_caps
+xsw vdd 0 inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb
++ botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn enb enbb enc encb enf enfb gs_switch
+xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn gs_caps
 xota vdd 0 topn topp otap otan vctl vctl0 vbp vbpc vbn vbnc gs_ota
 xcmfb vdd 0 outp outn vctl vcmo vctl0 c2 c2b c1 c1b pd gs_cmfb
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62

@@ -1,36 +1,50 @@
 * gs_caps: sampling and feedback capacitor arrays
-.subckt gs_caps botp botn topp topn outp outn
+.subckt gs_caps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn
 
 * pin c1 of sky130_fd_pr__cap_mim_m3_1 is the metal3 bottom plate and c0 the capm top plate,
 * so c1 goes to the driven node and c0 to the summing node. the model has no plate parasitic.
 * 11.03 um sides give 0.25 pF at tt once the 0.15 um edge growth of the model is added.
 
-* cs p side
-xcsp1 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp2 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp3 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp4 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp5 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp6 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp7 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp8 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* cs is split 2 + 2 + 4 units a side. group a is always on the summing node, group b joins it
+* at gain 2 and up, group c at gain 4 and up, through the static switches of gs_switch.
 
-* cs n side
-xcsn1 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn2 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn3 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn4 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn5 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn6 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn7 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn8 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* cs group a, p side
+xcsap1 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsap2 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* cs group b, p side
+xcsbp1 topbp botbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsbp2 topbp botbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* cs group c, p side
+xcscp1 topcp botcp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcscp2 topcp botcp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcscp3 topcp botcp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcscp4 topcp botcp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* cs group a, n side
+xcsan1 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsan2 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* cs group b, n side
+xcsbn1 topbn botbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsbn2 topbn botbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* cs group c, n side
+xcscn1 topcn botcn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcscn2 topcn botcn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcscn3 topcn botcn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcscn4 topcn botcn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* cf is one fixed unit and one unit that leaves the output at gain 8, where its top plate
+* stays on the summing node
 
 * cf p side
 xcfp1 topp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfp2 topp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfp2 topp outfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * cf n side
 xcfn1 topn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfn2 topn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn2 topn outfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .ends gs_caps

@@ -2,9 +2,11 @@
 .subckt gs_stage vdd vss inp inn outp outn iref phi1 phi2 pd cfrst gain1 gain0
 
 xbias vdd vss iref pd vbp vbpc vbn vbnc vctl0 vcmi vcmo gs_bias
-xphase vdd vss phi1 phi2 pd cfrst ps psb pa pab pr prb c1 c1b c2 c2b gs_phase
-xsw vdd vss inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb gs_switch
-xcaps botp botn topp topn outp outn gs_caps
+xphase vdd vss phi1 phi2 pd cfrst ps psb pa pab pr prb c1 c1b c2 c2b
++ gain1 gain0 enb enbb enc encb enf enfb gs_phase
+xsw vdd vss inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb
++ botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn enb enbb enc encb enf enfb gs_switch
+xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn gs_caps
 * the ota inverts to its own side, so topp drives inn and topn drives inp
 xota vdd vss topn topp outp outn vctl vctl0 vbp vbpc vbn vbnc gs_ota
 * cr is refreshed in phase 2 and sits across cc in phase 1, so the outputs drive only cc while they settle
@@ -22,6 +24,16 @@ cw_botp botp vss 5f
 cw_botn botn vss 5f
 cw_topp topp vss 5f
 cw_topn topn vss 5f
+cw_botbp botbp vss 3f
+cw_botbn botbn vss 3f
+cw_botcp botcp vss 3f
+cw_botcn botcn vss 3f
+cw_topbp topbp vss 2f
+cw_topbn topbn vss 2f
+cw_topcp topcp vss 2f
+cw_topcn topcn vss 2f
+cw_outfp outfp vss 2f
+cw_outfn outfn vss 2f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 cw_vctl vctl vss 5f
@@ -35,5 +47,11 @@ cw_c1 c1 vss 5f
 cw_c1b c1b vss 5f
 cw_c2 c2 vss 5f
 cw_c2b c2b vss 5f
+cw_enb enb vss 2f
+cw_enbb enbb vss 2f
+cw_enc enc vss 2f
+cw_encb encb vss 2f
+cw_enf enf vss 2f
+cw_enfb enfb vss 2f
 
 .ends gs_stage

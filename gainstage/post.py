@@ -240,6 +240,47 @@ def offset(directory):
     emit("offset_mv", conversion.input_offset_mv(vod[-1], STAGE_GAIN))
 
 
+# gain of each setting of the gain1 and gain0 pins
+GAINS = {(0, 0): 1, (0, 1): 2, (1, 0): 4, (1, 1): 8}
+
+# conversions of bench/levels.sp after the reset hold, one at each level
+LEVELS = 6
+
+
+def pin_level(t, values, vdd, instant, name):
+    level = sample(t, values, instant)[0] / vdd
+    if 0.1 < level < 0.9:
+        raise MeasurementError(f"{name} sits at {level * vdd:.3f} V, neither low nor high")
+    return int(level >= 0.9)
+
+
+def levels(directory):
+    vdd = supply()
+    names = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(inps)", "v(inns)", "v(cfrst)",
+             "v(gain1)", "v(gain0)"]
+    data = read_table(directory / "levels.dat", names)
+    t = data["time"]
+
+    release = crossings(t, data["v(cfrst)"], vdd / 2, rising=False)
+    if release.size != 1:
+        raise MeasurementError(f"one release of the reset hold expected, cfrst fell {release.size} times")
+    run = conversions(t, data, vdd, release[0], count=LEVELS)
+    pins = tuple(pin_level(t, data[f"v({name})"], vdd, run.instants[-1], name) for name in ("gain1", "gain0"))
+    nominal = GAINS[pins]
+    if np.unique(np.round(run.vid, 4)).size != LEVELS:
+        raise MeasurementError(f"{LEVELS} different input levels expected in the {LEVELS} conversions")
+
+    gain = conversion.gain(run.vid, run.vod)
+    intercept = float(np.mean(run.vod - gain * run.vid))
+    residual = run.vod - (gain * run.vid + intercept)
+    emit("gain_nominal", nominal)
+    emit("gain", gain)
+    emit("gain_error_pct", (gain / nominal - 1) * 100)
+    emit("offset_mv", -intercept / gain * 1e3)
+    emit("residual_max_mv", np.abs(residual).max() * 1e3)
+    emit("vod_span_v", np.ptp(run.vod))
+
+
 NoiseParts = namedtuple("NoiseParts", "ota_uv ktc_uv cin total_uv")
 
 
@@ -283,7 +324,8 @@ def sequencer_edges(directory):
     emit("miscounts", miscounts)
 
 
-BENCHES = {"stage": stage, "sequencer_edges": sequencer_edges, "settle": settle, "loop": loop, "thd": thd, "offset": offset, "noise": noise_estimate}
+BENCHES = {"stage": stage, "sequencer_edges": sequencer_edges, "settle": settle, "loop": loop, "thd": thd, "offset": offset,
+           "noise": noise_estimate, "levels": levels}
 
 
 def main(argv):

@@ -45,7 +45,7 @@ xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gain1 gain0 gs_stage
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
-.tran 5n {9*period}
+.tran 10n {9*period}
 
 .control
 set num_threads=1

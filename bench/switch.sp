@@ -33,16 +33,16 @@ xs34 vdd 0 mid mid mid mid s3top low s4out mid low 0 hi 0 hi hi 0
 vmb test mbot 0
 vmc test mcbot 0
 vmt testl mtop 0
-vmf test mout 0
+vmf testl mftop 0
 xmode vdd 0 mid mid mid mid low low mid mid low 0 hi 0 hi 0 hi
-+ mbot mid mcbot mid mtop low low low mout mid hi 0 hi 0 hi 0 gs_switch
++ mbot mid mcbot mid mtop low low low mftop low hi 0 hi 0 hi 0 gs_switch
 
-* idle plates clamped to vcmi as at gain 1 with the second cf unit off
+* idle plates clamped to vcmi, every mode switch open
 vkb testl kbot 0
 vkt testl ktop 0
-vkf testl kout 0
+vkf testl kftop 0
 xclamp vdd 0 mid mid mid mid low low mid mid low 0 hi 0 hi 0 hi
-+ kbot low low low ktop low low low kout low 0 hi 0 hi 0 hi gs_switch
++ kbot low low low ktop low low low kftop low 0 hi 0 hi 0 hi gs_switch
 
 * cmfb refresh path, one phase-1 and one phase-2 switch in series from outp to vcmo
 vcm test cmout 0
@@ -58,11 +58,11 @@ let ron_s4 = 5m / abs(i(vs4)) / 1k
 let ron_cmfb = 5m / abs(i(vcm)) / 2 / 1k
 let ron_mode_bot_b = 5m / abs(i(vmb)) / 1k
 let ron_mode_bot_c = 5m / abs(i(vmc)) / 1k
-let ron_mode_cf = 5m / abs(i(vmf)) / 1k
-let ron_mode_top = 5m / abs(i(vmt)) / 1k
+let ron_mode_top_f = 5m / abs(i(vmf)) / 1k
+let ron_mode_top_b = 5m / abs(i(vmt)) / 1k
 let ron_clamp_bot = 5m / abs(i(vkb)) / 1k
 let ron_clamp_top = 5m / abs(i(vkt)) / 1k
-let ron_clamp_cf = 5m / abs(i(vkf)) / 1k
+let ron_clamp_top_f = 5m / abs(i(vkf)) / 1k
 echo "ron_s1_kohm = $&ron_s1"
 echo "ron_s2_kohm = $&ron_s2"
 echo "ron_s3_kohm = $&ron_s3"
@@ -70,13 +70,13 @@ echo "ron_s4_kohm = $&ron_s4"
 echo "ron_cmfb_kohm = $&ron_cmfb"
 echo "ron_mode_bot_b_kohm = $&ron_mode_bot_b"
 echo "ron_mode_bot_c_kohm = $&ron_mode_bot_c"
-echo "ron_mode_cf_kohm = $&ron_mode_cf"
-echo "ron_mode_top_kohm = $&ron_mode_top"
+echo "ron_mode_top_b_kohm = $&ron_mode_top_b"
+echo "ron_mode_top_f_kohm = $&ron_mode_top_f"
 echo "ron_clamp_bot_kohm = $&ron_clamp_bot"
 echo "ron_clamp_top_kohm = $&ron_clamp_top"
-echo "ron_clamp_cf_kohm = $&ron_clamp_cf"
+echo "ron_clamp_top_f_kohm = $&ron_clamp_top_f"
 let phase = max(vecmax(ron_s1), max(vecmax(ron_s2), max(vecmax(ron_s4), vecmax(ron_cmfb))))
-let mode = max(vecmax(ron_mode_bot_b), max(vecmax(ron_mode_bot_c), vecmax(ron_mode_cf)))
+let mode = max(vecmax(ron_mode_bot_b), vecmax(ron_mode_bot_c))
 let worst = max(phase, mode)
 echo "ron_midrail_max_kohm = $&worst"
 .endc

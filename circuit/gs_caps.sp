@@ -1,5 +1,5 @@
 * gs_caps: sampling and feedback capacitor arrays
-.subckt gs_caps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn
+.subckt gs_caps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn
 
 * pin c1 of sky130_fd_pr__cap_mim_m3_1 is the metal3 bottom plate and c0 the capm top plate,
 * so c1 goes to the driven node and c0 to the summing node. the model has no plate parasitic.
@@ -36,15 +36,14 @@ xcscn2 topcn botcn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcscn3 topcn botcn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcscn4 topcn botcn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* cf is one fixed unit and one unit that leaves the output at gain 8, where its top plate
-* stays on the summing node
+* cf is one fixed unit and one unit whose top plate leaves the summing node at gain 8
 
 * cf p side
 xcfp1 topp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfp2 topp outfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfp2 topfp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * cf n side
 xcfn1 topn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcfn2 topn outfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn2 topfn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .ends gs_caps

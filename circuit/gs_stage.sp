@@ -5,8 +5,8 @@ xbias vdd vss iref pd vbp vbpc vbn vbnc vctl0 vcmi vcmo gs_bias
 xphase vdd vss phi1 phi2 pd cfrst ps psb pa pab pr prb c1 c1b c2 c2b
 + gain1 gain0 enb enbb enc encb enf enfb gs_phase
 xsw vdd vss inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb
-+ botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn enb enbb enc encb enf enfb gs_switch
-xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn gs_caps
++ botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn enb enbb enc encb enf enfb gs_switch
+xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn gs_caps
 * the ota inverts to its own side, so topp drives inn and topn drives inp
 xota vdd vss topn topp outp outn vctl vctl0 vbp vbpc vbn vbnc gs_ota
 * cr is refreshed in phase 2 and sits across cc in phase 1, so the outputs drive only cc while they settle
@@ -32,8 +32,8 @@ cw_topbp topbp vss 2f
 cw_topbn topbn vss 2f
 cw_topcp topcp vss 2f
 cw_topcn topcn vss 2f
-cw_outfp outfp vss 2f
-cw_outfn outfn vss 2f
+cw_topfp topfp vss 2f
+cw_topfn topfn vss 2f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 cw_vctl vctl vss 5f

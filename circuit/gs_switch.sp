@@ -1,6 +1,6 @@
 * gs_switch: sampling, transfer and reset transmission gates
 .subckt gs_switch vdd vss inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb
-+ botbp botbn botcp botcn topbp topbn topcp topcn outfp outfn enb enbb enc encb enf enfb
++ botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn enb enbb enc encb enf enfb
 
 * s1 input sampling
 * 10/10 um keeps the gate under 10 kohm at ss 0.81 V, where the nmos carries nearly all of it
@@ -26,23 +26,28 @@ xs4p outp prb outn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 
 * static mode switches, set by the gain pins and never toggled while awake
 
-* cs group top plates to the summing node
-* the plates sit at vcmi, so an nmos alone is on at any corner. it is small because its
-* gate and junction capacitance stay on the summing node at gain 4.
-xtbp topp enb topbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbn topn enb topbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtcp topp enc topcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtcn topn enc topcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cs groups and the second cf unit, top plates to the summing node
+* the plates sit at vcmi, so an nmos alone is on at any corner. minimum size, because its gate
+* and junctions stay on the summing node at gain 4; 3 kohm with 1 pF is still a 3 ns pole.
+xtbp topp enb topbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtbn topn enb topbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcp topp enc topcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcn topn enc topcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtfp topp enf topfp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtfn topn enf topfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * idle top plates held at vcmi
-* minimum size, because at gain 4 its drain is on the summing node; its vds is near zero there
+* their drains sit on the summing node at gain 4 with a vds near zero, so they leak nothing
 xtbpc topbp enbb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtbnc topbn enbb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtcpc topcp encb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtcnc topcn encb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtfpc topfp enfb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtfnc topfn enfb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cs group bottom plates to the shared bottom plates
-* sized as s1, under 10 kohm at ss 0.81 V, since it sits in series with s1 and s2
+* sized as s1, under 10 kohm at ss 0.81 V, since it sits in series with s1 and s2.
+* its capacitance does not slow the step, because s2 holds the two bottom plates together.
 xbbpn botp enb botbp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xbbpp botp enbb botbp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xbbnn botn enb botbn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -57,16 +62,5 @@ xbbpc botbp enbb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xbbnc botbn enbb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbcpc botcp encb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbcnc botcn encb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* second cf unit to the output
-* sized as s4, since it sits in the feedback path at mid-rail
-xfpn outp enf outfp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xfpp outp enfb outfp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xfnn outn enf outfn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xfnp outn enfb outfn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-
-* second cf unit held at vcmi at gain 8
-xfpc outfp enfb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfnc outfn enfb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends gs_switch

@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).parent.parent
 
 
@@ -13,7 +15,7 @@ def run(bench, directory, **env):
 
 
 def test_missing_run_file_fails_with_a_message(tmp_path):
-    for bench in ("stage", "settle", "loop", "thd", "offset", "noise"):
+    for bench in ("stage", "settle", "loop", "thd", "offset", "noise", "levels"):
         result = run(bench, tmp_path)
         assert result.returncode == 1, bench
         assert "cannot read" in result.stderr
@@ -26,3 +28,40 @@ def test_unknown_bench_and_missing_folder_fail(tmp_path):
     result = subprocess.run([sys.executable, "-m", "gainstage.post", "stage"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def write_levels(path, gain_pins, slope):
+    period, vdd, step = 10e-6, 1.8, 5e-9
+    t = np.arange(0, 9 * period + step / 2, step)
+    phase = t % period
+    phi1 = np.where((phase > 25e-9) & (phase < period / 2 - 25e-9), vdd, 0.0)
+    phi2 = np.where((phase > period / 2 + 25e-9) & (phase < period - 25e-9), vdd, 0.0)
+    cfrst = np.where(t < 3 * period + 25e-9, vdd, 0.0)
+    full = 0.3 / 2
+    shares = [1, 1, 1, 1, -0.6, 0.2, -0.2, 0.6, -1]
+    vid = np.array([2 * full * shares[min(int((x + period / 4) // period), 8)] for x in t])
+    held = np.array([2 * full * shares[min(int(x // period), 8)] for x in t])
+    vod = np.where((phi2 > 0) & (t > 3 * period), slope * held, 0.0)
+    columns = {"time": t, "v(outp)": 0.9 + vod / 2, "v(outn)": 0.9 - vod / 2, "v(phi1)": phi1, "v(phi2)": phi2,
+               "v(inps)": 0.9 + vid / 2, "v(inns)": 0.9 - vid / 2, "v(cfrst)": cfrst,
+               "v(gain1)": np.full_like(t, gain_pins[0]), "v(gain0)": np.full_like(t, gain_pins[1])}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_levels_gain_against_the_pins(tmp_path):
+    write_levels(tmp_path / "levels.dat", (0.0, 1.8), 2 * 0.999)
+    result = run("levels", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_nominal"]) == 2
+    assert abs(float(figures["gain_error_pct"]) + 0.1) < 1e-3
+
+
+def test_levels_refuses_a_gain_pin_between_the_rails(tmp_path):
+    write_levels(tmp_path / "levels.dat", (0.9, 1.8), 2.0)
+    result = run("levels", tmp_path)
+    assert result.returncode == 1
+    assert "gain1" in result.stderr

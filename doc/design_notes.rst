@@ -817,6 +817,33 @@ stage's sampled common mode 0.88 mV at tt and the cell's refresh error 0.60 mV
 at ff. The cell bench's figures were taken with ``tran`` steps of 10 ns and
 were not rerun with finer ones.
 
+Second Cf unit switched at the output
+-------------------------------------
+
+The gain settings first took the second Cf unit off the output at gain 8
+with a transmission gate between its output-side plate and outp, sized as S4
+(w = 10 um each) for the 10 kOhm mid-rail row, and a clamp of that plate to
+vcmi. Settling of the gain 4 step rose from 2.615 to 2.665 us at tt (settle
+bench). Runs with each part bypassed in turn put almost all of it on the
+devices themselves: with every new capacitor connection bypassed and the
+devices left in place the step took 2.654 us, and with the devices removed
+2.615 us. The gate's channel and junctions add about 40 fF to each output.
+
+The unit now leaves the summing node instead. Its top plate sits at vcmi, so
+a minimum NMOS (w = 0.42 um) serves as the series switch, and a second one
+clamps the plate to vcmi at gain 8, where the unit stays on the output as
+0.25 pF of extra load. The gain 4 step takes 2.633 us at tt, and beta at gain
+8 rises from 0.087 to 0.095, since the idle unit no longer loads the summing
+node. Of the 18 ns left, the bottom-plate gates of the Cs groups cost about
+3 ns (2.630 us with them bypassed), because S2 holds the two bottom plates
+together while the output settles. The rest comes with the top-plate switches
+and the wire estimates of the group plates (2 fF a group).
+
+The gain of the levels bench moves with the time step by a few hundredths of
+a percent: -0.066, -0.109 and -0.083 % at gain 1 with steps of 10, 5 and 2 ns
+(tt). The bench runs at 10 ns, which costs 29 s a run at 100 kS/s and 44 s at
+50 kS/s, against a row of 0.5 %.
+
 Open figures
 ------------
 

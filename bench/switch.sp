@@ -11,7 +11,7 @@ vpd pd 0 0
 vtest test 0 {vdd/2+5m}
 vtestl testl 0 {vdd/10+5m}
 
-* the mode switches of the phase switch runs are open, with the group plates at vcmi
+* in the runs of s1 to s4 every mode switch is open and the group plates sit at vcmi
 
 * s1 closed, input to bottom plate
 vs1 test s1in 0

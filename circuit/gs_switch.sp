@@ -28,7 +28,7 @@ xs4p outp prb outn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 
 * cs groups and the second cf unit, top plates to the summing node
 * the plates sit at vcmi, so an nmos alone is on at any corner. minimum size, because its gate
-* and junctions stay on the summing node at gain 4; 3 kohm with 1 pF is still a 3 ns pole.
+* and junctions stay on the summing node at gain 4. 4.4 kohm at ss_hot with 1 pF is a 4 ns pole.
 xtbp topp enb topbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtbn topn enb topbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtcp topp enc topcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,7 +37,7 @@ xtfp topp enf topfp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 xtfn topn enf topfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * idle top plates held at vcmi
-* their drains sit on the summing node at gain 4 with a vds near zero, so they leak nothing
+* their drains sit on the summing node at gain 4 with a vds near zero, so they leak next to nothing
 xtbpc topbp enbb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtbnc topbn enbb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtcpc topcp encb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,7 +3,9 @@ gs_stage gain at each setting: six dc levels spanning +-0.6 v of differential ou
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref iref dc 1u
+* reference current, a parameter for the faster settings
+.param iref=1u
+iref vref iref dc {iref}
 
 * clock period, 20u for gain 8 at its rate
 .param period=10u

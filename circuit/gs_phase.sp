@@ -1,6 +1,6 @@
 * gs_phase: switch phase generator
 .subckt gs_phase vdd vss phi1 phi2 pd cfrst ps psb pa pab pr prb c1 c1b c2 c2b
-+ gain1 gain0 enb enbb enc encb enf enfb
++ gain1 gain0 enb enbb enc encb enf enfb vbp vbn
 
 * power-down gating
 * phi1 and phi2 meet pd in the first gate, so nothing after it toggles asleep
@@ -61,18 +61,18 @@ xpanp1 pan p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 xpanp2 pan r0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slow rise of pa and slow fall of pab, fast release
-* the always-on long devices slow the s2 gate edges to about 80 ns (pa) and 50 ns (pab) at tt
+* s2 shorts the bottom plates at the pace of its gate, and a faster short steers the pair so hard
+* that the tail's own charge starves a folding branch (gain 1 fell to 1 % at ff). the ramps are
+* starved by the ota's bias, not by long always-on devices, whose channel charge pulled each gate
+* half way at once; about 150 ns at every corner, since the bias follows iref
 xpan pa pan vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpap pa pan pas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpar pas vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpar pas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpaxn pax pan vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpaxp pax pan vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpabp pab pax vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpabn pab pax pabs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpabr1 pabs vdd pabt1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpabr2 pabt1 vdd pabt2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpabr3 pabt2 vdd pabt3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpabr4 pabt3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpabr pabs vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * c1 and c2 for the cmfb, not blocked by the reset hold
 xc1in c1i a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

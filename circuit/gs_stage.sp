@@ -3,7 +3,7 @@
 
 xbias vdd vss iref pd vbp vbpc vbn vbnc vctl0 vcmi vcmo gs_bias
 xphase vdd vss phi1 phi2 pd cfrst ps psb pa pab pr prb c1 c1b c2 c2b
-+ gain1 gain0 enb enbb enc encb enf enfb gs_phase
++ gain1 gain0 enb enbb enc encb enf enfb vbp vbn gs_phase
 xsw vdd vss inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb
 + botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn enb enbb enc encb enf enfb gs_switch
 xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn gs_caps

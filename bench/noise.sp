@@ -11,6 +11,10 @@ lcinn cinn vcmi 1t
 icinp 0 cinp dc 0 ac 1
 icinn 0 cinn dc 0 ac 1 180
 
+* the post reads the setting of the run
+.csparam setting_gain={gain}
+.csparam setting_iref={iref}
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -25,5 +29,6 @@ alter @vinp[acmag]=1
 noise v(outp,outn) vinp dec 20 10 1g
 setplot noise1
 wrdata noise.dat onoise_spectrum
+echo gain $&setting_gain iref $&setting_iref > setting.txt
 .endc
 .end

@@ -3,15 +3,19 @@ gs_stage input offset: zero input, one conversion after two reset periods
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref iref dc 1u
+.param iref=1u
+iref vref iref dc {iref}
 
-vphi1 phi1s 0 pulse(0 {vdd} 25n 2n 2n 4.948u 10u)
-vphi2 phi2s 0 pulse(0 {vdd} 5.025u 2n 2n 4.948u 10u)
+* clock period, a parameter for the slower and faster settings
+.param period=10u
+.csparam tstop={3*period}
+vphi1 phi1s 0 pulse(0 {vdd} 25n 2n 2n {period/2-52n} {period})
+vphi2 phi2s 0 pulse(0 {vdd} {period/2+25n} 2n 2n {period/2-52n} {period})
 rphi1 phi1s phi1 1k
 rphi2 phi2s phi2 1k
 
 vpd pds 0 0
-vcfrst cfrsts 0 pwl(0 {vdd} 20.025u {vdd} 20.027u 0)
+vcfrst cfrsts 0 pwl(0 {vdd} {2*period+25n} {vdd} {2*period+27n} 0)
 rpd pds pd 1k
 rcfrst cfrsts cfrst 1k
 
@@ -27,6 +31,11 @@ vgain0 gain0s 0 {(gain==2 || gain==8) ? vdd : 0}
 rgain1 gain1s gain1 1k
 rgain0 gain0s gain0 1k
 
+* the post reads the setting of the run
+.csparam setting_gain={gain}
+.csparam setting_period={period}
+.csparam setting_iref={iref}
+
 xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gain1 gain0 gs_stage
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
@@ -34,10 +43,11 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 .control
 set num_threads=1
 save v(outp) v(outn) v(phi1) v(phi2)
-tran 10n 30u
+tran 10n $&tstop
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
 wrdata offset.dat v(outp) v(outn) v(phi1) v(phi2)
+echo gain $&setting_gain period $&setting_period iref $&setting_iref > setting.txt
 .endc
 .end

@@ -2,7 +2,8 @@
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref iref dc 1u
+.param iref=1u
+iref vref iref dc {iref}
 vpd pd 0 0
 
 * static phase 2
@@ -17,13 +18,15 @@ vc1b c1b 0 {vdd}
 vc2 c2 0 {vdd}
 vc2b c2b 0 0
 
-* gain 4, every cs group and both cf units in use
-venb enb 0 {vdd}
-venbb enbb 0 0
-venc enc 0 {vdd}
-vencb encb 0 0
-venf enf 0 {vdd}
-venfb enfb 0 0
+* mode switches of the gain setting, as gs_phase decodes them: cs group b at gain 2 and up,
+* group c at gain 4 and up, the second cf unit at every gain but 8
+.param gain=4
+venb enb 0 {gain>1 ? vdd : 0}
+venbb enbb 0 {gain>1 ? 0 : vdd}
+venc enc 0 {gain>3 ? vdd : 0}
+vencb encb 0 {gain>3 ? 0 : vdd}
+venf enf 0 {gain<8 ? vdd : 0}
+venfb enfb 0 {gain<8 ? 0 : vdd}
 
 vinp inps 0 dc {vdd/2} ac 0
 vinn inns 0 {vdd/2}

@@ -19,10 +19,13 @@ SAMPLE_LEAD = 20e-9
 # clock period of the benches that run at 100 kHz alone
 PERIOD = 10e-6
 
-# nominal capacitors of one half, for the kT/C part of the noise estimate
+# nominal capacitors of one half at gain 4, for the kT/C part of the noise estimate
 CS = 2.0e-12
 CF = 0.5e-12
 STAGE_GAIN = CS / CF
+
+# cs and cf of one half at each gain setting, counting only the units on the summing node
+CAPACITORS = {1: (0.5e-12, 0.5e-12), 2: (1.0e-12, 0.5e-12), 4: (CS, CF), 8: (2.0e-12, 0.25e-12)}
 
 
 def emit(name, value):
@@ -280,6 +283,32 @@ def loop(directory):
         emit(f"dc_loop_gain_{mode}_db", dc_db)
 
 
+def run_setting(directory):
+    """Settings that the deck wrote into setting.txt as name and value pairs (gain, period, iref)."""
+    path = directory / "setting.txt"
+    try:
+        words = path.read_text().split()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}, so the gain setting of the run is unknown") from error
+    if not words or len(words) % 2:
+        raise MeasurementError(f"{path} does not hold name and value pairs")
+    values = {}
+    for name, text in zip(words[::2], words[1::2]):
+        try:
+            values[name] = float(text)
+        except ValueError as error:
+            raise MeasurementError(f"{name} in {path} is not a number") from error
+    if values.get("gain") not in CAPACITORS:
+        raise MeasurementError(f"{path} gives gain {values.get('gain')}, which is not a setting")
+    values["gain"] = int(values["gain"])
+    return values
+
+
+def setting_capacitors(directory):
+    """Cs and cf of one half at the gain setting of the run."""
+    return CAPACITORS[run_setting(directory)["gain"]]
+
+
 def thd(directory):
     vdd = supply()
     data = read_table(directory / "thd.dat", ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)"])
@@ -297,8 +326,9 @@ def offset(directory):
     vod = conversions(data["time"], data, vdd, 0.0).vod
     if vod.size != 3:
         raise MeasurementError(f"three conversions expected (two in reset), {vod.size} found")
-    # referred to the input through the nominal capacitor ratio
-    emit("offset_mv", conversion.input_offset_mv(vod[-1], STAGE_GAIN))
+    # referred to the input through the setting's nominal capacitor ratio
+    cs, cf = setting_capacitors(directory)
+    emit("offset_mv", conversion.input_offset_mv(vod[-1], cs / cf))
 
 
 # gain of each setting of the gain1 and gain0 pins
@@ -357,9 +387,10 @@ def noise_parts(directory):
     cin = float(np.imag(1 / drive["v(cinp)"][0]) / (2 * np.pi * drive["frequency"][0]))
     if cin <= 0:
         raise MeasurementError("the ota input capacitance is not positive")
-    ota = noise.integrated_rms(data["frequency"], data["onoise_spectrum"]) / STAGE_GAIN * 1e6
-    summing = noise.sampled_ktc_uv(temperature, CS + CF + cin, CS)
-    reset = noise.sampled_ktc_uv(temperature, CF, CS)
+    cs, cf = setting_capacitors(directory)
+    ota = noise.integrated_rms(data["frequency"], data["onoise_spectrum"]) / (cs / cf) * 1e6
+    summing = noise.sampled_ktc_uv(temperature, cs + cf + cin, cs)
+    reset = noise.sampled_ktc_uv(temperature, cf, cs)
     ktc = float(np.hypot(summing, reset))
     return NoiseParts(ota, ktc, cin, float(np.hypot(ota, ktc)))
 

@@ -3,6 +3,10 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
+
+from gainstage import post
+from gainstage.waveform import MeasurementError
 
 ROOT = Path(__file__).parent.parent
 
@@ -96,3 +100,52 @@ def test_levels_refuses_a_gain_pin_between_the_rails(tmp_path):
     result = run("levels", tmp_path)
     assert result.returncode == 1
     assert "gain1" in result.stderr
+
+
+def write_offset(path, vod):
+    period, vdd, step = 10e-6, 1.8, 5e-9
+    t = np.arange(0, 3 * period + step / 2, step)
+    phase = t % period
+    phi1 = np.where((phase > 25e-9) & (phase < period / 2 - 25e-9), vdd, 0.0)
+    phi2 = np.where((phase > period / 2 + 25e-9) & (phase < period - 25e-9), vdd, 0.0)
+    out = np.where(phi2 > 0, vod, 0.0)
+    columns = {"time": t, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2, "v(phi1)": phi1, "v(phi2)": phi2}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("gain, offset_mv", [(1, 20.0), (2, 10.0), (4, 5.0), (8, 2.5)])
+def test_offset_is_referred_through_the_setting(tmp_path, gain, offset_mv):
+    write_offset(tmp_path / "offset.dat", 0.02)
+    (tmp_path / "setting.txt").write_text(f"gain {gain} period 1E-05 iref 1E-06\n")
+    result = run("offset", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split(" = ")[1]) == pytest.approx(offset_mv, rel=1e-6)
+
+
+def test_offset_without_the_setting_fails(tmp_path):
+    write_offset(tmp_path / "offset.dat", 0.02)
+    result = run("offset", tmp_path)
+    assert result.returncode == 1
+    assert "setting" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_setting_pairs_are_read(tmp_path):
+    (tmp_path / "setting.txt").write_text("gain 8 period 2E-05 iref 1.35E-06\n")
+    assert post.run_setting(tmp_path) == {"gain": 8, "period": 2e-5, "iref": 1.35e-6}
+    assert post.setting_capacitors(tmp_path) == (2.0e-12, 0.25e-12)
+
+
+@pytest.mark.parametrize("text", ["", "gain", "gain 3 iref 1E-06", "gain four", "iref 1E-06"])
+def test_a_setting_that_is_not_one_fails(tmp_path, text):
+    (tmp_path / "setting.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        post.run_setting(tmp_path)
+
+
+def test_every_setting_keeps_its_nominal_ratio():
+    assert {gain: cs / cf for gain, (cs, cf) in post.CAPACITORS.items()} == {1: 1, 2: 2, 4: 4, 8: 8}
+    assert post.CAPACITORS[4] == (post.CS, post.CF)

@@ -32,6 +32,11 @@ SINE_PEAK = 9
 STEP_INPUT = 0.25
 HOLD_START = 135.025e-6
 
+# the other gain settings at their clock periods, each from bench/settle.sp, whose input gives a
+# 1 V output step at the nominal gain
+SETTLE_RUNS = {1: "10u", 2: "10u", 8: "20u"}
+SETTLE_STEP = 1.0
+
 # the slew rate is the steepest slope over this window, longer than the solver's steps
 SLEW_WINDOW = 50e-9
 
@@ -49,8 +54,12 @@ def environment(name):
     return value
 
 
-def spice_deck(bench, header, netlist):
-    """A bench deck with the corner's header and the cells of this run, its own includes made absolute."""
+def spice_deck(bench, header, netlist, extra=()):
+    """A bench deck with the corner's header and the cells of this run, its own includes made absolute.
+
+    The extra lines go just before the closing .end, because ngspice keeps the last of two .param
+    lines with the same name, so they override the deck's own defaults.
+    """
     lines = (ROOT / "bench" / bench).read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -58,14 +67,19 @@ def spice_deck(bench, header, netlist):
         if match:
             line = f".include {(ROOT / 'bench' / match.group(1)).resolve()}"
         body.append(line)
+    if extra:
+        ends = [k for k, line in enumerate(body) if re.match(r"\.end\s*$", line, re.IGNORECASE)]
+        if not ends:
+            raise MeasurementError(f"bench/{bench} has no .end line to put parameters before")
+        body[ends[-1]:ends[-1]] = list(extra)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def run_spice(bench, directory, header, netlist):
+def run_spice(bench, directory, header, netlist, extra=()):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(SPICEINIT)
     deck = directory / bench
-    deck.write_text(spice_deck(bench, header, netlist))
+    deck.write_text(spice_deck(bench, header, netlist, extra))
     with open(directory / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
     text = (directory / "ngspice.log").read_text(errors="replace")
@@ -135,6 +149,38 @@ def transistor_step(directory, vdd):
     return run.vod, gain, cubic, offset, slew_rate(t, vod, held[0])
 
 
+def setting_lines(gain, period):
+    """Parameter lines that set a deck's gain and clock period, and a measurement that echoes the gain."""
+    return [f".param gain={gain}", f".param period={period}", ".meas tran run_gain param='gain'"]
+
+
+def settled_gain(directory, vdd, gain, period):
+    """Closed-loop gain of a setting at its 1 V step, from the held phase 2 of a settle run."""
+    log = (directory / "ngspice.log").read_text(errors="replace")
+    echoed = re.search(r"^\s*run_gain\s*=\s*(\S+)", log, re.MULTILINE)
+    if not echoed or float(echoed.group(1)) != gain:
+        raise MeasurementError(f"the settle run in {directory} did not confirm gain {gain}")
+
+    data = read_table(directory / "settle.dat", ["time", "v(outp)", "v(outn)", "v(phi2)"])
+    rises = crossings(data["time"], data["v(phi2)"], vdd / 2, rising=True)
+    if rises.size < 3:
+        raise MeasurementError(f"fewer than three phase 2 edges in {directory}")
+    wanted = float(period.rstrip("u")) * 1e-6
+    measured = float(np.median(np.diff(rises)))
+    if abs(measured - wanted) > 1e-3 * wanted:
+        raise MeasurementError(f"the settle run in {directory} ran at {measured * 1e6:.3f} us, not {period}")
+
+    vod = float(data["v(outp)"][-1] - data["v(outn)"][-1])
+    if abs(vod - SETTLE_STEP) > 0.05 * SETTLE_STEP:
+        raise MeasurementError(f"the settle run at gain {gain} ended at {vod:.4f} V, far from its {SETTLE_STEP} V step")
+    return gain * vod / SETTLE_STEP
+
+
+def setting_betas(cin):
+    """Feedback factor of each gain setting, cf over the summing node's capacitance with the ota input."""
+    return {gain: cf / (cs + cf + cin) for gain, (cs, cf) in post.CAPACITORS.items()}
+
+
 def run_model(directory, name, parameters, stimulus):
     """Compile the model with its parameters, drive it with (vin, cfrst) a period, return vod a period."""
     directory.mkdir(parents=True, exist_ok=True)
@@ -169,12 +215,17 @@ def main():
     run_spice("model_step.sp", directory / "step", header, netlist)
     run_spice("loop.sp", directory / "loop", header, netlist)
     run_spice("noise.sp", directory / "noise", header, netlist)
+    for setting, period in SETTLE_RUNS.items():
+        run_spice("settle.sp", directory / f"settle_{setting}", header, netlist, setting_lines(setting, period))
 
     transistors, gain, cubic, offset, slew = transistor_step(directory / "step", vdd)
     loops = post.loop_gains(directory / "loop")
     noise = post.noise_parts(directory / "noise")
     beta = post.CF / (post.CS + post.CF + noise.cin)
     loop_unity = loops["diff"][1]
+    gains = {setting: settled_gain(directory / f"settle_{setting}", vdd, setting, period)
+             for setting, period in SETTLE_RUNS.items()}
+    betas = setting_betas(noise.cin)
 
     parameters = {
         "VDD": float(vdd),
@@ -186,6 +237,9 @@ def main():
         "SLEW_V_PER_US": float(slew / 1e6),
         "OFFSET_V": float(offset),
     }
+    for setting in SETTLE_RUNS:
+        parameters[f"GAIN_{setting}"] = float(gains[setting])
+        parameters[f"BETA_{setting}"] = float(betas[setting])
     with open(directory / "parameters.txt", "w") as record:
         for key, value in parameters.items():
             record.write(f"{key} = {value:.9g}\n")
@@ -207,6 +261,9 @@ def main():
     post.emit("gbw_mhz", loop_unity / beta / 1e6)
     post.emit("beta", beta)
     post.emit("slew_v_per_us", slew / 1e6)
+    for setting in SETTLE_RUNS:
+        post.emit(f"gain_{setting}", gains[setting])
+        post.emit(f"beta_{setting}", betas[setting])
     post.emit("offset_mv", offset * 1e3)
     post.emit("noise_uv", noise.total_uv)
     post.emit("step_vod_v", transistors[STEP])

@@ -98,3 +98,49 @@ def test_noise_follows_its_seed(tmp_path):
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
     assert 2e-3 < np.std(first) < 6e-3
+
+
+def test_extra_lines_go_before_the_end():
+    deck = model.spice_deck("settle.sp", "/run/header.spice", "/run/cells.spice",
+                            model.setting_lines(8, "20u")).splitlines()
+    assert deck[-4:] == [".param gain=8", ".param period=20u", ".meas tran run_gain param='gain'", ".end"]
+    assert model.spice_deck("settle.sp", "h", "n").splitlines()[-1] == ".end"
+
+
+def write_settle(directory, period, vod, gain):
+    vdd, step = 1.8, 5e-9
+    t = np.arange(0, 6 * period, step)
+    phase = t % period
+    phi2 = np.where((phase > period / 2 + 25e-9) & (phase < period - 25e-9), vdd, 0.0)
+    columns = {"time": t, "v(outp)": 0.9 + vod / 2 * (t > 5 * period), "v(outn)": 0.9 - vod / 2 * (t > 5 * period),
+               "v(phi2)": phi2}
+    with open(directory / "settle.dat", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    (directory / "ngspice.log").write_text(f"  Measurements for Transient Analysis\n\nrun_gain            =  {gain:.5e}\n")
+
+
+def test_settled_gain_is_the_nominal_times_the_step(tmp_path):
+    write_settle(tmp_path, 20e-6, 0.996, 8)
+    assert model.settled_gain(tmp_path, 1.8, 8, "20u") == pytest.approx(8 * 0.996)
+
+
+@pytest.mark.parametrize("period, gain, asked", [(10e-6, 8, "20u"), (20e-6, 4, "20u")])
+def test_settled_gain_refuses_another_setting(tmp_path, period, gain, asked):
+    write_settle(tmp_path, period, 0.996, gain)
+    with pytest.raises(MeasurementError):
+        model.settled_gain(tmp_path, 1.8, 8, asked)
+
+
+def test_settled_gain_refuses_a_missing_step(tmp_path):
+    write_settle(tmp_path, 10e-6, 0.5, 2)
+    with pytest.raises(MeasurementError):
+        model.settled_gain(tmp_path, 1.8, 2, "10u")
+
+
+def test_betas_follow_the_setting_capacitors():
+    betas = model.setting_betas(0.4e-12)
+    assert betas[4] == 0.5e-12 / (2.0e-12 + 0.5e-12 + 0.4e-12)
+    assert betas[1] > betas[2] > betas[4] > betas[8]
+    assert betas[8] == pytest.approx(0.25 / 2.65)

@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds linearity rates datasheet clean
+.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds linearity rates modes datasheet clean
 
 all: venv rtl layout
 
@@ -66,6 +66,10 @@ linearity: venv rtl layout
 # gain 4 at 50 and 25 kS/s with the reference at 0.5 and 0.25 uA, two simulations at once
 rates: venv rtl layout
 	$(PYTHON) tools/rates.py -j 2
+
+# offset, noise and thd of every gain setting and the ppg burst setting at tt, two simulations at once
+modes: venv rtl layout
+	$(PYTHON) tools/modes.py -j 2
 
 # the datasheet's plots, from signoff sim runs into doc/datasheet_*.png
 datasheet: venv rtl layout

@@ -172,6 +172,7 @@ failures included.
 | `make wake-holds` | the stage bench with reset holds of 1 to 4 at every corner | `doc/wake_holds.rst` |
 | `make linearity` | the model bench at every corner, then a DC sweep and a 16384-sample spectrum on the model | `doc/linearity.rst` |
 | `make rates` | gain 4 at 50 and 25 kS/s with iref at 0.5 and 0.25 uA (settle, and stage where its deck takes the clock period), and the bias currents of the headroom deck, at every corner | `doc/rates.rst` |
+| `make modes` | offset over 30 mismatch samples, the noise estimate and (at gains 1 and 8) THD of every gain setting and of the PPG burst setting at tt | `doc/modes.rst` |
 | `make datasheet` | the settle (extracted and schematic), loop, model, thd, stage and 300-sample offset runs behind the datasheet's plots | `doc/datasheet_*.png` |
 
 ## Requirements

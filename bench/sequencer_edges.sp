@@ -29,11 +29,13 @@ rrst rsts rst_n 1k
 rsleep sleeps sleep 1k
 
 * cycles = hold - 1
-vcyc1 cyc1s 0 {vdd*floor((hold - 1)/2)}
+vcyc2 cyc2s 0 {vdd*floor((hold - 1)/4)}
+vcyc1 cyc1s 0 {vdd*(floor((hold - 1)/2) - 2*floor((hold - 1)/4))}
 vcyc0 cyc0s 0 {vdd*(hold - 1 - 2*floor((hold - 1)/2))}
+rcyc2 cyc2s cyc2 1k
 rcyc1 cyc1s cyc1 1k
 rcyc0 cyc0s cyc0 1k
-xseq vdds 0 phi1 rst_n sleep cyc1 cyc0 pd cfrst ready gs_sequencer
+xseq vdds 0 phi1 rst_n sleep cyc2 cyc1 cyc0 pd cfrst ready gs_sequencer
 
 * estimated loads of the macro's pd and cfrst pins
 cpd pd 0 20f
@@ -51,7 +53,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-save v(phi1) v(sleep) v(pd) v(ready) v(cyc1) v(cyc0)
+save v(phi1) v(sleep) v(pd) v(ready) v(cyc2) v(cyc1) v(cyc0)
 
 * awake periods 3 to 3 + hold, then 5 + hold to 5 + 2*hold
 let start = 26n - edge/2
@@ -73,6 +75,6 @@ alter @vsteps[pwl] = steps
 
 * steps of up to 50 ns away from the breakpoints, as in the stage bench
 tran 10n $&tstop 0 50n
-wrdata sequencer.dat v(phi1) v(sleep) v(pd) v(ready) v(cyc1) v(cyc0)
+wrdata sequencer.dat v(phi1) v(sleep) v(pd) v(ready) v(cyc2) v(cyc1) v(cyc0)
 .endc
 .end

@@ -47,11 +47,13 @@ vsleep sleeps 0 pwl(0 {vdd} {2.5*period} {vdd} {2.5*period+2n} 0 {sleep2} 0 {sle
 + {wake2} {vdd} {wake2+2n} 0)
 rrst rsts rst_n 1k
 rsleep sleeps sleep 1k
-vcyc1 cyc1s 0 {vdd*floor((hold-1)/2)}
+vcyc2 cyc2s 0 {vdd*floor((hold-1)/4)}
+vcyc1 cyc1s 0 {vdd*(floor((hold-1)/2)-2*floor((hold-1)/4))}
 vcyc0 cyc0s 0 {vdd*(hold-1-2*floor((hold-1)/2))}
+rcyc2 cyc2s cyc2 1k
 rcyc1 cyc1s cyc1 1k
 rcyc0 cyc0s cyc0 1k
-xseq vdds 0 phi1 rst_n sleep cyc1 cyc0 pd cfrst ready gs_sequencer
+xseq vdds 0 phi1 rst_n sleep cyc2 cyc1 cyc0 pd cfrst ready gs_sequencer
 cready ready 0 5f
 
 * vsteps holds breakpoints 50 ps apart from 1 ns before to 4 ns after each phi1 edge from each
@@ -93,13 +95,13 @@ while i < count
   let i = i + 1
 end
 alter @vsteps[pwl] = steps
-save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc1) v(cyc0)
+save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc2) v(cyc1) v(cyc0)
 
 * steps of up to 50 ns between the breakpoints; the design notes compare them with 10 ns steps
 tran 10n $&tstop 0 50n
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-wrdata stage.dat v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc1) v(cyc0)
+wrdata stage.dat v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc2) v(cyc1) v(cyc0)
 .endc
 .end

@@ -38,10 +38,14 @@ def supply():
         raise MeasurementError("SIGNOFF_VDD is not set to a number") from error
 
 
+# the cycles pins, most significant first
+CYCLES_PINS = ("v(cyc2)", "v(cyc1)", "v(cyc0)")
+
+
 def programmed_hold(t, data, vdd, instant):
     """Reset hold in clock periods that the cycles pins program at an instant (cycles + 1)."""
     cycles = 0
-    for name in ("v(cyc1)", "v(cyc0)"):
+    for name in CYCLES_PINS:
         level = sample(t, data[name], instant)[0] / vdd
         if 0.1 < level < 0.9:
             raise MeasurementError(f"{name[2:-1]} sits at {level * vdd:.3f} V, neither low nor high")
@@ -96,7 +100,7 @@ def clock_period(t, phi1, phi2, vdd):
 def stage(directory):
     vdd = supply()
     names = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
-             "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc1)", "v(cyc0)"]
+             "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", *CYCLES_PINS]
     data = read_table(directory / "stage.dat", names)
     t = data["time"]
     period = clock_period(t, data["v(phi1)"], data["v(phi2)"], vdd)
@@ -376,7 +380,7 @@ def sequencer_edges(directory):
     """Each wake-up's pd-to-ready time in us and the number of wake-ups counted wrong, in one run."""
     vdd = supply()
     path = directory / wakeup.RECORD
-    pins = read_table(path, ["time", "v(cyc1)", "v(cyc0)"])
+    pins = read_table(path, ["time", *CYCLES_PINS])
     hold = programmed_hold(pins["time"], pins, vdd, pins["time"][-1])
     wanted = os.environ.get("SIGNOFF_HOLD")
     if wanted is not None and float(wanted) != hold:

@@ -2,14 +2,14 @@ module gs_sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       sleep,
-  input  logic [1:0] cycles,
+  input  logic [2:0] cycles,
   output logic       pd,
   output logic       cfrst,
   output logic       ready
 );
 
   logic       awake_n;
-  logic [1:0] count;
+  logic [2:0] count;
   logic       done;
 
   // sleep acts as an asynchronous reset so the macro powers down with the clocks stopped
@@ -26,8 +26,8 @@ module gs_sequencer (
   assign done = !pd && count == cycles;
 
   always_ff @(posedge clk or negedge awake_n)
-    if (!awake_n)             count <= 2'd0;
-    else if (!pd && !done)    count <= count + 2'd1;
+    if (!awake_n)             count <= 3'd0;
+    else if (!pd && !done)    count <= count + 3'd1;
 
   always_ff @(posedge clk or negedge awake_n)
     if (!awake_n) begin

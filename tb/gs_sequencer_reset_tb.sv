@@ -5,8 +5,8 @@ module gs_sequencer_reset_tb;
   localparam real PERIOD = 10000.0;
   localparam real PHI1_RISE = 25.0;
   localparam real PHI1_FALL = 4975.0;
-  localparam integer PERIOD_LIMIT = 200;
-  localparam integer AWAKE_EDGES = 8;
+  localparam integer PERIOD_LIMIT = 400;
+  localparam integer AWAKE_EDGES = 10;
 
   // a cell's outputs move 1 ns after its inputs with UNIT_DELAY, and the netlist is two cells deep
   // from rst_n to a flop output, so the outputs are sampled 5 ns after each event
@@ -15,7 +15,7 @@ module gs_sequencer_reset_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic sleep = 1'b0;
-  logic [1:0] cycles = 2'd0;
+  logic [2:0] cycles = 3'd0;
   wire pd, cfrst, ready;
 
   gs_sequencer sequencer (.clk, .rst_n, .sleep, .cycles, .pd, .cfrst, .ready);
@@ -76,7 +76,7 @@ module gs_sequencer_reset_tb;
     edges(2, "in the power-on reset");
 
     for (int asleep = 0; asleep < 2; asleep++)
-      for (int value = 0; value < 4; value++) begin
+      for (int value = 0; value < 8; value++) begin
         #(PERIOD / 3);
         rst_n = 1'b0;
         sleep = asleep;

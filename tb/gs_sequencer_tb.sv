@@ -24,7 +24,7 @@ module gs_sequencer_tb;
   logic clocks_on = 1'b1;
   logic rst_n = 1'b0;
   logic sleep = 1'b1;
-  logic [1:0] cycles = 2'd3;
+  logic [2:0] cycles = 3'd3;
   logic pd, cfrst, ready;
   logic [1:0] gain = 2'b10;
   real inp = VDD / 2.0 + VIN / 2.0;
@@ -300,7 +300,7 @@ module gs_sequencer_tb;
     #(PERIOD / 2);
     rst_n = 1'b1;
 
-    for (int value = 0; value < 4; value++) begin
+    for (int value = 0; value < 8; value++) begin
       sleep = 1'b1;
       cycles = value;
       directed(1'b0);
@@ -313,7 +313,7 @@ module gs_sequencer_tb;
     for (int trial = 0; trial < TRIALS; trial++) begin
       wait_offset(9000.0);
       sleep = 1'b1;
-      cycles = $unsigned($random(seed)) % 4;
+      cycles = $unsigned($random(seed)) % 8;
       random_trial(trial);
     end
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).parent.parent
 VDD = 1.8
 PERIOD = 10e-6
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
-           "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc1)", "v(cyc0)"]
+           "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc2)", "v(cyc1)", "v(cyc0)"]
 
 
 def schedule(hold, sleep2=None, period=PERIOD):
@@ -108,7 +108,7 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
 
     table = {"time": grid, "i(vdd)": -wave("idd"), "i(vdds)": np.full(grid.size, -0.3e-6),
              "v(inps)": vcm + wave("vid") / 2, "v(inns)": vcm - wave("vid") / 2}
-    for bit, name in enumerate(("v(cyc0)", "v(cyc1)")):
+    for bit, name in enumerate(("v(cyc0)", "v(cyc1)", "v(cyc2)")):
         pins = hold if programmed is None else programmed
         level = ((pins - 1) >> bit & 1) if cycles_level is None else cycles_level
         table[name] = np.full(grid.size, level * VDD)
@@ -164,7 +164,7 @@ def test_the_period_is_read_from_the_clock(tmp_path):
     assert figures["idd_ua"] == pytest.approx(15.3, abs=1e-4)
 
 
-@pytest.mark.parametrize("hold", [1, 2, 3, 4])
+@pytest.mark.parametrize("hold", [1, 2, 3, 4, 5, 8])
 def test_every_hold_gives_its_wake_time(tmp_path, hold):
     write_stage(tmp_path, hold=hold)
     result, figures = run_post(tmp_path)

@@ -53,12 +53,13 @@ def write_run(path, hold, wakes=None, pd_edges=None, extra_ready=(), stop=None, 
         "v(sleep)": levels([first, sleep, second], VDD, stop),
         "v(pd)": levels([falls[0], sleep + 1e-9, falls[1]], VDD, stop),
         "v(ready)": levels([falls[0] + wakes[0], sleep + 1e-9, falls[1] + wakes[1], *extra_ready], 0.0, stop),
-        "v(cyc1)": [(0.0, VDD * (cycles // 2)), (stop, VDD * (cycles // 2))],
+        "v(cyc2)": [(0.0, VDD * (cycles // 4)), (stop, VDD * (cycles // 4))],
+        "v(cyc1)": [(0.0, VDD * (cycles // 2 % 2)), (stop, VDD * (cycles // 2 % 2))],
         "v(cyc0)": [(0.0, VDD * (cycles % 2)), (stop, VDD * (cycles % 2))],
     }
     grid = np.unique(np.concatenate([[time for time, _ in points] for points in signals.values()]))
     grid = grid[grid <= stop]
-    names = wakeup.COLUMNS + ["v(cyc1)", "v(cyc0)"]
+    names = wakeup.COLUMNS + ["v(cyc2)", "v(cyc1)", "v(cyc0)"]
     columns = [grid] + [np.interp(grid, *zip(*signals[name])) for name in names[1:]]
     path.mkdir(exist_ok=True)
     np.savetxt(path / wakeup.RECORD, np.column_stack(columns), header=" ".join(names), comments="", fmt="%.12e")
@@ -84,6 +85,15 @@ def test_right_counts_give_the_hold_and_no_miscount(tmp_path, edge, hold):
     assert figures["miscounts"] == 0
     assert figures["wake2_us"] == pytest.approx(hold * 10.0, abs=1e-6)
     assert len(figures) == 2 + 1
+
+
+@pytest.mark.parametrize("hold", [5, 6, 8])
+def test_holds_beyond_four_are_read_from_the_third_cycles_pin(tmp_path, hold):
+    write_run(tmp_path, hold)
+    result, figures = run_post(tmp_path, hold)
+    assert result.returncode == 0, result.stderr
+    assert figures["miscounts"] == 0
+    assert figures["wake1_us"] == pytest.approx(hold * 10.0, abs=1e-6)
 
 
 def test_ready_a_period_early_is_one_miscount_and_its_time_is_printed(tmp_path):

@@ -30,14 +30,27 @@ rphi2 phi2s phi2 1k
 .csparam period={period}
 .csparam hold={hold}
 
-* input at vdd/2: 0.25 V for both bursts, then dc levels for the gain
+* gain setting, static while awake: gain1 gain0 of 00, 01, 10, 11 give 1, 2, 4, 8. The pins
+* move to gain_after halfway through the second sleep
+.param gain=4
+.param gain_after={gain}
+.param change={sleep2 + 2.65*period}
+vgain1 gain1s 0 pwl(0 {gain>3 ? vdd : 0} {change} {gain>3 ? vdd : 0} {change+2n} {gain_after>3 ? vdd : 0})
+vgain0 gain0s 0 pwl(0 {(gain==2 || gain==8) ? vdd : 0} {change} {(gain==2 || gain==8) ? vdd : 0}
++ {change+2n} {(gain_after==2 || gain_after==8) ? vdd : 0})
+rgain1 gain1s gain1 1k
+rgain0 gain0s gain0 1k
+
+* input at vdd/2: 0.25 V for both bursts, then dc levels, written for gain 4 and scaled by 4/gain
+* so that every setting sees the same outputs
 .param vcm={vdd/2}
-vinp inps 0 pwl(0 {vcm+0.125} 10n {vcm-0.075} {2*period} {vcm-0.075} {2*period+10n} {vcm-0.0375}
-+ {4*period} {vcm-0.0375} {4*period+10n} {vcm} {6*period} {vcm} {6*period+10n} {vcm+0.0375}
-+ {8*period} {vcm+0.0375} {8*period+10n} {vcm+0.075}) td={levels}
-vinn inns 0 pwl(0 {vcm-0.125} 10n {vcm+0.075} {2*period} {vcm+0.075} {2*period+10n} {vcm+0.0375}
-+ {4*period} {vcm+0.0375} {4*period+10n} {vcm} {6*period} {vcm} {6*period+10n} {vcm-0.0375}
-+ {8*period} {vcm-0.0375} {8*period+10n} {vcm-0.075}) td={levels}
+.param scale={4/gain}
+vinp inps 0 pwl(0 {vcm+0.125*scale} 10n {vcm-0.075*scale} {2*period} {vcm-0.075*scale} {2*period+10n} {vcm-0.0375*scale}
++ {4*period} {vcm-0.0375*scale} {4*period+10n} {vcm} {6*period} {vcm} {6*period+10n} {vcm+0.0375*scale}
++ {8*period} {vcm+0.0375*scale} {8*period+10n} {vcm+0.075*scale}) td={levels}
+vinn inns 0 pwl(0 {vcm-0.125*scale} 10n {vcm+0.075*scale} {2*period} {vcm+0.075*scale} {2*period+10n} {vcm+0.0375*scale}
++ {4*period} {vcm+0.0375*scale} {4*period+10n} {vcm} {6*period} {vcm} {6*period+10n} {vcm-0.0375*scale}
++ {8*period} {vcm-0.0375*scale} {8*period+10n} {vcm-0.075*scale}) td={levels}
 rinp inps inp 1k
 rinn inns inn 1k
 
@@ -62,13 +75,6 @@ cready ready 0 5f
 * up to 1.5 mV
 vsteps steps 0 pwl(0 0 1 0)
 rsteps steps 0 1meg
-
-* gain setting, static while awake: gain1 gain0 of 00, 01, 10, 11 give 1, 2, 4, 8
-.param gain=4
-vgain1 gain1s 0 {gain>3 ? vdd : 0}
-vgain0 gain0s 0 {(gain==2 || gain==8) ? vdd : 0}
-rgain1 gain1s gain1 1k
-rgain0 gain0s gain0 1k
 
 xdut vdd 0 inp inn outp outn iref phi1 phi2 pd cfrst gain1 gain0 gs_stage
 
@@ -95,13 +101,13 @@ while i < count
   let i = i + 1
 end
 alter @vsteps[pwl] = steps
-save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc2) v(cyc1) v(cyc0)
+save v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc2) v(cyc1) v(cyc0) v(gain1) v(gain0)
 
 * steps of up to 50 ns between the breakpoints; the design notes compare them with 10 ns steps
 tran 10n $&tstop 0 50n
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-wrdata stage.dat v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc2) v(cyc1) v(cyc0)
+wrdata stage.dat v(outp) v(outn) v(phi1) v(phi2) v(pd) v(ready) v(inps) v(inns) i(vdd) i(vdds) v(cyc2) v(cyc1) v(cyc0) v(gain1) v(gain0)
 .endc
 .end

@@ -80,6 +80,21 @@ def conversions(t, data, vdd, after, count=None):
     return Conversions(outp - outn, (outp + outn) / 2, vid, resetp - resetn, (resetp + resetn) / 2, instants)
 
 
+def gain_setting(t, data, vdd, instant):
+    """Nominal gain that the gain1 and gain0 pins set at an instant."""
+    pins = tuple(pin_level(t, data[f"v({name})"], vdd, instant, name) for name in ("gain1", "gain0"))
+    return GAINS[pins]
+
+
+def check_static_pins(t, data, vdd, start, stop, name):
+    """Refuse a gain pin that crosses vdd/2 while awake; clock kickback moves the pins by tens of uV."""
+    inside = (t >= start) & (t <= stop)
+    for pin in ("gain1", "gain0"):
+        high = data[f"v({pin})"][inside] > vdd / 2
+        if high.any() and not high.all():
+            raise MeasurementError(f"{pin} changes while awake in {name}")
+
+
 def clock_period(t, phi1, phi2, vdd):
     """Period of the two-phase clock from its rising edges, which must be evenly spaced."""
     periods = []
@@ -100,7 +115,7 @@ def clock_period(t, phi1, phi2, vdd):
 def stage(directory):
     vdd = supply()
     names = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
-             "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", *CYCLES_PINS]
+             "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", *CYCLES_PINS, "v(gain1)", "v(gain0)"]
     data = read_table(directory / "stage.dat", names)
     t = data["time"]
     period = clock_period(t, data["v(phi1)"], data["v(phi2)"], vdd)
@@ -117,7 +132,7 @@ def stage(directory):
 
     reference = slice(*conversion.REFERENCE)
     inputs = (data["v(inps)"], data["v(inns)"])
-    wake_us, wake_vod, wake_vocm, halves, steps = [], [], [], [], []
+    wake_us, wake_vod, wake_vocm, halves, steps, runs = [], [], [], [], [], []
     for number, (release, ready) in enumerate(zip(pd_falls, ready_rises), start=1):
         if ready <= release:
             raise MeasurementError(f"ready rose before pd fell in wake-up {number}")
@@ -131,6 +146,9 @@ def stage(directory):
         # the first conversion and the reference ones, with all between
         conversion.check_steady(t, data["v(pd)"], inputs, ready, run.instants[-1], vdd / 2,
                                 f"the ten conversions after ready {number}")
+        setting = gain_setting(t, data, vdd, ready)
+        check_static_pins(t, data, vdd, release, run.instants[-1], f"wake-up {number}")
+        runs.append((setting, run))
 
         vod_pct, vocm_mv = conversion.wake_errors(run.vod, run.vocm, first=0)
         wake_us.append((ready - release) * 1e6)
@@ -152,6 +170,17 @@ def stage(directory):
     emit("vocm_half_mv", conversion.larger_magnitude(halves))
     emit("vocm_step_mv", np.mean(steps) * 1e3)
 
+    # gain set while asleep, read from the first conversion after the second ready
+    setting, run = runs[1]
+    settled = conversion.step_gain(run.vod, run.vid)
+    if abs(settled / setting - 1) > 0.02:
+        raise MeasurementError(
+            f"the gain settles at {settled:.4f} after ready 2, not at the {setting} that the gain pins set")
+    emit("gain_nominal1", runs[0][0])
+    emit("gain_nominal2", setting)
+    emit("gain_step2", settled)
+    emit("gain_change_pct", abs(run.vod[0] / run.vid[0] / settled - 1) * 100)
+
     # gain from the last conversion at each dc level after the second burst
     run = conversions(t, data, vdd, ready_rises[1])
     vod, vid = run.vod[10:], run.vid[10:]
@@ -169,6 +198,7 @@ def stage(directory):
     idd = -(data["i(vdd)"] + data["i(vdds)"])
     emit("idd_ua", average(t, idd, *burst) * 1e6)
     emit("idd_macro_ua", average(t, -data["i(vdd)"], *burst) * 1e6)
+    emit("charge_pc", average(t, idd, *burst) * period * 1e12)
 
     # each sleep less its first and last 5 us
     sleeps = ((t[0], pd_falls[0]), (second_sleep[0], pd_falls[1]))

@@ -9,7 +9,7 @@ ROOT = Path(__file__).parent.parent
 VDD = 1.8
 PERIOD = 10e-6
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)",
-           "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc2)", "v(cyc1)", "v(cyc0)"]
+           "v(inps)", "v(inns)", "i(vdd)", "i(vdds)", "v(cyc2)", "v(cyc1)", "v(cyc0)", "v(gain1)", "v(gain0)"]
 
 
 def schedule(hold, sleep2=None, period=PERIOD):
@@ -35,7 +35,7 @@ def steps(edges, start, stop=None):
 
 
 def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level=None, programmed=None,
-                period=PERIOD):
+                period=PERIOD, pins_after=(1, 0), output_after=1.0, pin_change=None):
     """A stage.dat with known figures, the two wake-ups' values exchanged by swap.
 
     Burst gain 3.99, dc gain 4.0, CM vdd/2 + 43 mV in phase 1 and vdd/2 + 3 mV or
@@ -43,6 +43,8 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
     and -6 mV, sleeps of 50 nA or 80 nA with 1 uA spikes within 5 us of their ends.
     change moves the burst input to 0.2 V from that time on. The cycles pins
     program the hold (or `programmed`), or sit at cycles_level (a fraction of vdd).
+    The gain pins set 4 and move to pins_after at pin_change (by default halfway
+    through the second sleep), and output_after scales the output from then on.
     """
     at = schedule(hold, sleep2, period)
     stop = at["stop"]
@@ -64,6 +66,9 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
     if swap:
         wakes.reverse()
 
+    if pin_change is None:
+        pin_change = (at["sleep2"] + at["pd_fall2"]) / 2
+
     def asleep(time):
         return time < at["pd_fall1"] or at["sleep2"] < time < at["pd_fall2"]
 
@@ -84,6 +89,8 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
                 sampled = vid(base + half - 24e-9)
                 vod = 3.99 * sampled if base + lo < at["levels"] else 4.0 * sampled + 2e-3
                 cm = wake["cm"]
+                if base + lo > pin_change:
+                    vod *= output_after
                 if ready < base + lo < ready + period:
                     vod *= 1 + wake["vod_error"]
                     cm += wake["cm_error"]
@@ -97,7 +104,9 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
                  (at["sleep2"], 1e-6), (at["sleep2"] + 3e-6, wakes[1]["ipd"]), (at["pd_fall2"] - 3e-6, 1e-6),
                  (at["pd_fall2"], 15e-6)], 0.0, stop)
 
-    signals = {"v(phi1)": [(0.0, 0)] + phi1, "v(phi2)": [(0.0, 0)] + phi2, "v(pd)": pd, "v(ready)": ready,
+    gain1 = steps([(0, VDD), (pin_change, VDD * pins_after[0])], 0.0, stop)
+    gain0 = steps([(0, 0), (pin_change, VDD * pins_after[1])], 0.0, stop)
+    signals = {"v(phi1)": [(0.0, 0)] + phi1, "v(gain1)": gain1, "v(gain0)": gain0, "v(phi2)": [(0.0, 0)] + phi2, "v(pd)": pd, "v(ready)": ready,
                "v(outp)": outp, "v(outn)": outn, "vid": vids, "idd": idd}
     grid = np.unique(np.concatenate([[time for time, _ in points] for points in signals.values()]))
     grid = grid[grid <= stop]
@@ -112,7 +121,7 @@ def write_stage(path, hold=4, sleep2=None, change=None, swap=False, cycles_level
         pins = hold if programmed is None else programmed
         level = ((pins - 1) >> bit & 1) if cycles_level is None else cycles_level
         table[name] = np.full(grid.size, level * VDD)
-    for name in ("v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)"):
+    for name in ("v(outp)", "v(outn)", "v(phi1)", "v(phi2)", "v(pd)", "v(ready)", "v(gain1)", "v(gain0)"):
         table[name] = wave(name)
     np.savetxt(path / "stage.dat", np.column_stack([table[name] for name in COLUMNS]),
                header=" ".join(COLUMNS), comments="", fmt="%.12e")
@@ -145,6 +154,7 @@ def test_known_figures_and_the_worse_of_two_in_either_order(tmp_path, swap):
     assert figures["wake_vocm_mv"] == pytest.approx(6.0, abs=1e-3)
     assert figures["ipd_na"] == pytest.approx(80.0, abs=1e-3)
     assert figures["idd_ua"] == pytest.approx(15.3, abs=1e-4)
+    assert figures["charge_pc"] == pytest.approx(153.0, abs=1e-3)
 
     first, second = (3.0, -4.0) if not swap else (-4.0, 3.0)
     assert figures["vocm_half1_mv"] == pytest.approx(first, abs=1e-3)
@@ -162,6 +172,7 @@ def test_the_period_is_read_from_the_clock(tmp_path):
     assert figures["gain_step"] == pytest.approx(3.99, abs=1e-6)
     assert figures["gain"] == pytest.approx(4.0, abs=1e-6)
     assert figures["idd_ua"] == pytest.approx(15.3, abs=1e-4)
+    assert figures["charge_pc"] == pytest.approx(76.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("hold", [1, 2, 3, 4, 5, 8])
@@ -231,3 +242,36 @@ def test_a_cycles_pin_at_mid_level_is_refused(tmp_path):
     write_stage(tmp_path, cycles_level=0.5)
     result, _ = run_post(tmp_path)
     assert result.returncode == 1 and "neither low nor high" in result.stderr
+
+
+def test_a_gain_set_while_asleep_is_read_from_the_first_conversion(tmp_path):
+    write_stage(tmp_path, pins_after=(0, 1), output_after=0.5)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_nominal1"] == 4 and figures["gain_nominal2"] == 2
+    assert figures["gain_step2"] == pytest.approx(1.995, abs=1e-6)
+    assert figures["gain_change_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["gain_change_pct"] == pytest.approx(figures["wake2_vod_pct"], abs=1e-6)
+
+
+def test_an_unchanged_gain_gives_the_second_wake_error(tmp_path):
+    write_stage(tmp_path)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_nominal2"] == 4
+    assert figures["gain_change_pct"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_a_macro_that_keeps_the_old_gain_is_refused(tmp_path):
+    write_stage(tmp_path, pins_after=(0, 1))
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 1
+    assert "not at the 2" in result.stderr
+    assert "gain_change_pct" not in figures
+
+
+def test_gain_pins_that_move_while_awake_are_refused(tmp_path):
+    at = schedule(4)
+    write_stage(tmp_path, pins_after=(0, 1), output_after=0.5, pin_change=at["ready2"] + 3 * PERIOD)
+    result, _ = run_post(tmp_path)
+    assert result.returncode == 1 and "changes while awake in wake-up 2" in result.stderr

@@ -1073,6 +1073,70 @@ a percent: -0.066, -0.109 and -0.083 % at gain 1 with steps of 10, 5 and 2 ns
 (tt). The bench runs at 10 ns, which costs 29 s a run at 100 kS/s and 44 s at
 50 kS/s, against a row of 0.5 %.
 
+Wake-up of the PPG burst setting
+--------------------------------
+
+The stage bench's inputs are now scaled by 4/gain, so every setting sees the
+same outputs (a 1 V differential burst), and gain 4's deck is numerically
+unchanged. At the PPG setting (``signoff sim signoff/gainstage.toml stage
+--corner tt --samples 0 --at gain=2 --at period=5u --at iref=1.35u``) the
+default hold of 4 gave 20 us of wake-up, wake_vod_pct 0.0029 and wake_vocm_mv
+15.4 (8.4 for the second wake-up), so the common-mode row was missed.
+
+The output common mode at the end of each phase 2 after the first release,
+against its settled value, shows why (hold-6 runs, first wake-up). Both
+outputs fall from the clamp at vdd to about 0.1 V within 10 us, and from there
+each period leaves about a fifth of the error, because the CMFB corrects Cc
+once a period. The slewing part runs on the current and the refreshes count
+periods, so at 200 kS/s the 20 us of a hold of 4 stop one refresh short.
+
+==========================  =======  =======  =======  =======  =======
+Time after release (us)     14.9     19.9     24.9     29.9     34.9
+==========================  =======  =======  =======  =======  =======
+tt (mV)                     -360.4   -78.0    -15.7    -2.6     -0.52
+ss (mV)                     -364.2   -81.4    -15.7    -1.3     -0.72
+ss_hot (mV)                 -372.8   -85.8    -15.2    1.1      -0.54
+ff (mV)                     -248.1   -50.2    -9.1     -0.92    -0.24
+==========================  =======  =======  =======  =======  =======
+
+The first conversion after ready falls 4.9 us after a hold of N periods ends,
+so the columns stand for holds of 2 to 6. The sequencer's ``cycles`` was
+widened to three bits (holds of 1 to 8), and the PPG setting takes a hold of 5
+(25 us). Runs at that hold gave wake_vocm_mv 3.07, 3.45, 3.58 and 1.78 at tt,
+ss, ss_hot and ff, about the margin that gain 4 has at its default hold (2.4 to
+3.1 mV), with wake_vod_pct at most 0.0098. A hold of 6 gave at most 0.72 mV,
+and is the setting to take if the extracted macro eats into that margin.
+
+The widened sequencer has 23 cells after synthesis and passes the flow (no
+violations, hold slack 0.280 ns, ``signoff sim signoff/gainstage.toml flow -j
+1``) and every sequencer row at tt (``signoff sim signoff/gainstage.toml
+sequencer sequencer_edges --corner tt``, 12 runs in 274 CPU-s). A hold of 8
+counted right at edges of 2, 5 and 10 ns (``--at hold=8``), but took 42, 58
+and 82 CPU-s a run, or about 12 CPU-minutes at four corners, so it has no row.
+The PPG rows count a hold of 5 (cycles = 4) through the gate netlist at every
+corner, and the stage post refuses a wake-up that differs from the programmed
+hold. The locked setting at tt then gave gain 3.9949, wake_vocm_mv 3.23 and
+vocm_half_mv 4.14, against 3.14 and 4.13 in "CI time".
+
+The sampled common mode missed its row at tt (6.69 mV) and ff (5.49 mV) at
+every hold, against -0.07 mV at ss and -2.34 mV at ss_hot. It is not a wake-up
+effect. A run that saved the CMFB nodes (tt, hold 4, before the sequencer was
+widened) showed the output common mode kicked at the start of phase 2, where
+vctl dips by 1.6 mV as Cr leaves it, then rising to 8.2 mV above vdd/2 at 4 us
+into the period and falling towards about 4 mV with a time constant of about
+2.5 us, which is the CMFB loop's in phase 2 with 4 of the 20 load fingers on
+vctl. At 100 kS/s the sample lands on the settled value (4.13 mV at tt), at
+200 kS/s on the tail. vcmo, vctl0 and the bias lines had settled to within
+0.15 mV at the sample. The fix belongs with the CMFB (a faster common-mode
+loop in phase 2 or a smaller kick as Cr leaves vctl, next to PX4's second
+adjustment), so ``ppg_vocm_sampled`` stays open in the pending list.
+
+Each new run took 246 to 258 CPU-s at the PPG setting (hold 5, four corners)
+and 249 CPU-s for the gain change, about 21 CPU-minutes added to CI. The
+gain change moved the pins from 4 to 2 halfway through the second sleep
+(``--at gain=4 --at gain_after=2``, tt): the first conversion after the next
+ready differed from the settled output at gain 2 (1.9983) by 0.000065 %.
+
 Open figures
 ------------
 

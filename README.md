@@ -79,6 +79,16 @@ The project's own rows, from the same run:
 | Least folding current, every one of 30 samples | 20 % | 37.5 to 42.8 | | | | settle |
 | Sequencer's gate netlist, miscounted wake-ups, holds of 2 to 4 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
 | Sequencer's gate netlist, miscounted wake-ups, hold of 1 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
+| PPG burst setting, release of power-down to ready, hold 5 | 25 us | 25.0 | 25.0 | 25.0 | 25.0 | stage |
+| PPG burst setting, differential error at ready | 0.1 % | 0.00094 | 0.0092 | 0.0098 | 0.00028 | stage |
+| PPG burst setting, common-mode error at ready | 10 mV | 3.07 | 3.45 | 3.58 | 1.78 | stage |
+| PPG burst setting, sampled output common mode against vdd/2 | -5 to 5 mV | 6.69, missed | -0.07 | -2.34 | 5.49, missed | stage |
+| Gain pins moved from 4 to 2 asleep, first conversion after ready against the settled output | 0.1 % at tt | 0.000065 | | | | stage |
+
+The PPG and gain-change rows come from `signoff sim signoff/gainstage.toml stage`
+runs at each corner with the rows' parameters, not yet from a whole run. The
+PPG setting (gain 2, 200 kS/s, iref 1.35 uA) draws 24.35 uA at tt, or 121.7 pC
+per conversion against 182.7 pC at gain 4 and 100 kS/s.
 
 The stage bench also prints the common-mode step between the phases
 (`vocm_step_mv`: -1.8, 0.3, 2.2 and 3.6 mV at tt, ss, ss_hot and ff). The
@@ -99,7 +109,7 @@ the flow's own slow and fast corners bear on them alone.
 
 | Row (specification) | Limit | Figure | Bench |
 |---|---|---|---|
-| Sequencer testbench around the model, failed checks | 0 | 0 of 1983 | sequencer |
+| Sequencer testbench around the model, failed checks | 0 | 0 of 3475 | sequencer |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | sequencer |
 | Routing, antenna and DRC violations (KLayout, and Magic full DRC of the final GDS), stock OpenROAD flow | 0 | 0 | flow |
 | Worst setup slack, slow and fast, 5 % derate, 5 us clock | 0 ns | 3998.06 | flow |
@@ -131,9 +141,11 @@ common mode spreads with a sigma of 10.0 mV about vdd/2 at tt (-21.5 to
 22.5 mV over 30 samples of `make mismatch`, extracted core), so the next stage
 should not rely on it within 5 mV; this stays open in `signoff/pending`.
 
-Every part of the specification is built, and `signoff run` ends in SIGNOFF
-PASS on both configurations. `signoff/pending`, which CI prints after every
-run, holds the noise stretch row, which three recorded attempts showed out of
+Every part of the specification is built. The project's row on the PPG
+setting's sampled common mode is missed at tt and ff, so `signoff run` on
+`signoff/gainstage.toml` is expected to end in SIGNOFF OPEN, and
+`signoff/core.toml` in SIGNOFF PASS. `signoff/pending`, which CI prints after every
+run, holds that row, the noise stretch row, which three recorded attempts showed out of
 reach within the output headroom (`doc/design_notes.rst`), and the project's
 own item on the common mode under mismatch.
 

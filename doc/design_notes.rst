@@ -1137,6 +1137,40 @@ gain change moved the pins from 4 to 2 halfway through the second sleep
 (``--at gain=4 --at gain_after=2``, tt): the first conversion after the next
 ready differed from the settled output at gain 2 (1.9983) by 0.000065 %.
 
+Folding current at the lower gains
+----------------------------------
+
+The first runs of the gain settings (settle bench, 1 V output step, gs_ota and
+gs_cmfb extracted, ``signoff sim signoff/gainstage.toml settle --samples 0``)
+missed the 20 % folding row at gains 1 and 2: 3.8 % at ff and 12.6 % at tt for
+gain 1, 18.3 % at ff for gain 2, and 19.4 % at ff for the PPG setting, against
+40 % for gain 4. A 1 V output at gain 1 needs a 1 V input, so S2 kicks each
+summing node by about 0.18 V, twice gain 4's kick. A run that saved the switch
+and summing nodes (ff, gain 1) showed the kick within 5 to 15 ns of phase 2,
+the pair steered fully, the tail falling by 0.2 V with the lower gate, and the
+tail's own charge flowing through the conducting device on top of the tail
+current, so the folding branch fell below the 50 % that a full steer leaves.
+
+1. Four times longer always-on devices in the S2 gate drivers (4 x l = 15
+   for pa, 16 x l = 10 for pab): no change (3.4 % at ff, gain 1). The probe
+   showed pab falling from 1.98 to 0.71 V within 2 ns of phase 2, because
+   the channel charge of the long devices, at vss while pab is high, shares
+   with the gate as soon as the driver turns on. The same was true of the
+   earlier chain, whose nominal 50 to 80 ns ramps therefore did not slow S2.
+2. Starving devices of w = 0.42, l = 0.5 gated by vbp (pa) and vbn (pab):
+   0.7 % at ff, gain 1. pab now ramped over 60 ns, but pa rose in 15 ns and
+   the nmos of S2 shorted the plates alone.
+3. The same devices at l = 8 (pa) and l = 4 (pab): the short takes 100 to
+   180 ns after phase 2 starts, and the probe's least folding current at ff,
+   gain 1 rose to 30.4 %. Taken. Every settle row was met at every corner
+   (``signoff sim signoff/gainstage.toml settle --samples 0``): folding at
+   least 29.3 % at gains 1 and 2, 29.9 % at the PPG setting, 43.7 % at
+   gain 4. The short starts later, so settling grew by about 0.15 to 0.2 us:
+   gain 4 at ss_hot 3.16 to 3.34 us (3.67 us with iref 10 % low), the PPG
+   setting at ss_hot 1.64 to 1.76 us (1.93 us with iref 10 % low). The
+   ramps come from the bias, which follows iref, so they keep their length
+   over the corners, and in power-down both starving devices are off.
+
 Open figures
 ------------
 

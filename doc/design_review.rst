@@ -9,7 +9,10 @@ netlists and waveforms and run at crossings that CI did not run (cases FC1 to
 FC7), and the plan of the work after it was read against the landed circuit
 (cases NW1 to NW6). The macro that met every row of the specification was
 then run at cases that CI did not run, and its drawn core read against its
-extracted netlists (cases RV1 to RV10).
+extracted netlists (cases RV1 to RV10). The macro after the margin work was
+run from a clean clone and its CI time measured (cases MR1 to MR4), and the
+plan of the gain settings and the PPG burst setting was read against the
+landed circuit and its recorded figures (cases PX1 to PX5).
 
 The last column names the bench, row or run that covers each case. "Now" means
 that the bench runs in CI, or that the make target named beside it has been
@@ -329,3 +332,77 @@ run outside CI and its results recorded.
        every corner: no miscount), the stage bench's wake rows, reader
        tests (``tests/test_wakeup.py``, ``tests/test_stage.py``) and the
        planted fault ``coarse_clock_steps``, which removes the breakpoints.
+   * - MR1
+     - A clean-clone CI took 26 to 28 minutes. The sequencer deck's twelve
+       transients ran in one run a corner (7 minutes) and started last, the
+       coarse_clock_steps fault reran the whole deck at four corners, and
+       the stage bench took 7.4 minutes a corner.
+     - serious
+     - The sequencer deck runs one edge and one hold a run and stops after
+       its second ready; the fault reruns only the hold-1 runs; the stage
+       bench keeps its 50 ps breakpoints only from each release to the tenth
+       conversion after ready; the project's rows start with the longest
+       runs; printed-only figures of the settings went to ``make modes``.
+     - Now: the CI time of a clean clone and the bench timing table in the
+       design notes ("CI time").
+   * - MR2
+     - vocm_sampled had 0.88 mV of room at tt and cmfb_error 0.60 mV at ff,
+       and the gain switches move both.
+     - moderate
+     - Both centred by a second adjustment (PX4).
+     - Now: vocm_sampled and cmfb_error at every corner (design notes,
+       "Centring the output common mode").
+   * - MR3
+     - The README did not show the block diagram.
+     - minor
+     - The README opens with what the macro is and its block diagram.
+     - Now: README.
+   * - MR4
+     - After release the output common mode dips to about 0.03 V and needs
+       31 to 36 us to come within 10 mV, which sets the hold of 4 at
+       100 kS/s; at 200 kS/s the same hold gives 20 us.
+     - moderate
+     - ``cycles`` widened to three bits. The PPG setting wakes with a hold of
+       5 (25 us), which left 3.1 to 3.6 mV of common-mode error at ready.
+     - Now: the rows ``ppg_wake``, ``ppg_wake_vod`` and ``ppg_wake_vocm`` at
+       every corner; the sequencer bench and flow with three-bit cycles.
+   * - PX1
+     - At twice the reference the output stacks leave saturation at the 1 V
+       step at ss and ss_hot, and no PPG row read the step's gain.
+     - serious
+     - Speed from beta: the idle Cs groups leave the summing node at gains 1
+       and 2, and the PPG setting runs at 1.35 uA. The headroom deck showed
+       that a cascode bias in the cascodes' own inversion level would win
+       only about 7 % of the step error at 1.5 uA, because the load's and
+       the PMOS cascode's vdsat exceed the output's room there.
+     - Now: ``ppg_gain_step`` (step gain within 0.5 % at every corner) and
+       the headroom bench, which prints each stack device's drain-source
+       voltage against its vdsat from 0.25 to 1.5 uA.
+   * - PX2
+     - A nominal-reference PPG row hides the reference's tolerance and
+       mismatch.
+     - serious
+     - The PPG settling rows with the reference 10 % low and over 30
+       samples at ss_hot.
+     - Now: ``ppg_settle``, ``ppg_settle_iref_low`` at every corner and
+       ``ppg_settle_mismatch`` (30 samples, ss_hot).
+   * - PX3
+     - Splitting alone would not bring CI under 20 minutes once the modes'
+       runs were added.
+     - moderate
+     - Each new run costed before it was added; per-setting offset, noise
+       and THD in ``make modes``; every row stays in CI.
+     - Now: bench timing table (design notes, "CI time"), ``doc/modes.rst``,
+       CI time of a clean clone.
+   * - PX4
+     - The one recorded knob for the common mode moves vocm_sampled and
+       cmfb_error the same way.
+     - moderate
+     - A second adjustment with a different effect, its sensitivities
+       recorded by a short sweep.
+     - Now: design notes, "Centring the output common mode".
+   * - PX5
+     - The flow timed phi1 at 10 us only.
+     - minor
+     - The flow's constraints time phi1 at 5 us, the PPG setting's period.
+     - Now: ``slack_setup`` and ``slack_hold`` rows.

@@ -15,6 +15,7 @@ set switch  {2 1 5 0.15}
 set pswitch {2 1 3 0.15}
 set cswitch {1 1 1 0.15}
 set vctlswitch {1 1 3 0.15}
+set vctl0switch {1 1 1 0.15}
 set small   {1 1 0.42 1}
 set sense   6.92
 set refresh 13.99
@@ -556,7 +557,7 @@ proc mim_place {w x y top bottom} {
 }
 
 proc draw_cmfb {} {
-    global switch pswitch cswitch vctlswitch small sense refresh out
+    global switch pswitch cswitch vctlswitch vctl0switch small sense refresh out
 
     new_cell gs_cmfb
 
@@ -570,6 +571,8 @@ proc draw_cmfb {} {
                                         $g2 out$side ref${side}1 $g2 vctl ref${side}2] {
                 if {$net eq "vctl" && $type eq "pfet"} {
                     lassign $vctlswitch n nf w l
+                } elseif {$net eq "vctl0" && $type eq "pfet"} {
+                    lassign $vctl0switch n nf w l
                 } else {
                     lassign [expr {$net in {vctl vctl0} ? $cswitch : $size}] n nf w l
                 }

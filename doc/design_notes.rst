@@ -1073,6 +1073,102 @@ a percent: -0.066, -0.109 and -0.083 % at gain 1 with steps of 10, 5 and 2 ns
 (tt). The bench runs at 10 ns, which costs 29 s a run at 100 kS/s and 44 s at
 50 kS/s, against a row of 0.5 %.
 
+Centring the output common mode
+-------------------------------
+
+After the gain settings two rows had little room: the sampled common mode
+(vocm_sampled, within 5 mV of vdd/2) at tt and the refresh error of gs_cmfb
+alone (cmfb_error, within 5 mV) at ff. The aim was 1.5 mV of room in both at
+every corner. The width of the pfet that joins Cr to vctl moves the two
+figures the same way, so no width of it alone reaches the aim (see "Miscounts
+of the sequencer in ngspice").
+
+Each refresh leaves on the vctl-side plate of Cr the charge q0 that the vctl0
+switches release as c1 falls, less the part qr of the channel of the vctl
+switches that stays on that plate as c2 falls. The cell bench settles with
+vctl (q0 - qr)/Cr above its target. In the stage Cr sits across Cc in phase 1,
+so the same error enters the output common mode with the opposite sign, and the
+part qv of the vctl switches' channel that stays on vctl moves it by a further
+-qv/Cc in phase 2. A wider pfet at vctl raises qr and qv together and lowers
+both figures. A wider pfet at vctl0 raises q0 alone, which raises the cell's
+error and lowers the sampled common mode, so the two pfets together can set
+both. The 1 um nfets at vctl and vctl0 were not changed.
+
+``python3 tools/cm_sweep.py --variant VCTL,VCTL0`` redraws gs_cmfb with the
+two pfet widths from a copy of ``layout/draw.tcl`` and runs the stage bench and
+the cell's refresh bench on it, extracted, at the four corners with
+``--samples 0`` (``tools/cm_sweep.toml``). A stage run costs about 200 CPU-s
+a corner, a refresh run a few seconds, so the rows marked "not run" were run
+with ``--no-stage``. Figures are tt / ss / ss_hot / ff, and the stage figure
+of the 4 um pfet at vctl is the one recorded before the gain settings (same
+bench), which moved it by 0.04 mV or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pfet at vctl, at vctl0 (um)
+     - vocm_half_mv (stage)
+     - vctl_error_mv (cell)
+   * - 3, 1 (as drawn before)
+     - 4.14 / -0.54 / -1.65 / 1.97
+     - -2.81 / -2.16 / -2.49 / -4.40
+   * - 2, 1
+     - not run
+     - -2.47 / -1.84 / -2.09 / -3.45
+   * - 4, 1
+     - 3.04 / -1.46 / -2.54 / -0.43
+     - -3.37 / -2.57 / -2.93 / -5.46
+   * - 3, 2
+     - not run
+     - -2.51 / -1.97 / -2.27 / -3.69
+   * - 3, 3
+     - not run
+     - -2.20 / -1.75 / -2.01 / -2.97
+   * - 3, 5
+     - 3.21 / -0.96 / -2.20 / 0.21
+     - -1.76 / -1.50 / -1.72 / -1.76
+   * - 3, 7
+     - 3.02 / -0.86 / -2.23 / -0.35
+     - -1.47 / -1.32 / -1.52 / -0.77
+   * - 3.5, 7 (kept)
+     - 2.43 / -1.39 / -2.71 / -1.60
+     - -1.69 / -1.51 / -1.71 / -1.24
+
+From 3 to 4 um at vctl the sampled common mode moves by -1.10 / -0.91 / -0.87
+/ -2.42 mV (both runs before the gain settings) and the cell's error by -0.56 /
+-0.41 / -0.44 / -1.06 mV. From 1
+to 7 um at vctl0 they move by -1.12 / -0.32 / -0.58 / -2.32 mV and +1.34 /
++0.84 / +0.98 / +3.63 mV. The pfet at vctl0 gives less per micron as it
+widens (the sampled common mode at ss rose again from 5 to 7 um), so the last
+step came from the pfet at vctl. With 3.5 and 7 um the stage's spread from tt
+to ss_hot is 5.14 mV, against 5.79 mV before. Both figures lie inside 3.5 mV
+at every corner, the sampled common mode by 0.79 mV at least (ss_hot) and the
+cell's error by 1.79 mV (ss_hot). The gain at the 1 V step moved by 0.0002 or
+less, the wake-up common mode (2.54 to 3.15 mV) by 0.12 mV or less and the
+refresh ratio (0.378 to 0.408) by 0.005 or less. The common-mode step between the phases, which has no row, went from
+-1.84 / 0.24 / 2.21 / 3.60 mV to -1.52 / 0.23 / 2.26 / 4.75 mV.
+
+The rows before and after, from ``signoff sim signoff/gainstage.toml stage
+--corner tt,ss,ss_hot,ff --samples 0 -j 2`` and ``signoff run
+signoff/core.toml -j 2``:
+
+================== ========================================== ==========================================
+Row                Before (3 and 1 um)                        After (3.5 and 7 um)
+================== ========================================== ==========================================
+vocm_sampled (mV)  4.137 / -0.535 / -1.650 / 1.972            2.432 / -1.390 / -2.706 / -1.596
+gain_step (V/V)    3.9941 / 3.9918 / 3.9852 / 3.9938          3.9941 / 3.9920 / 3.9853 / 3.9938
+cmfb_error (mV)    -2.812 / -2.162 / -2.494 / -4.398          -1.692 / -1.508 / -1.711 / -1.235
+cmfb_ratio         0.4015 / 0.3847 / 0.3811 / 0.4123          0.3971 / 0.3858 / 0.3784 / 0.4078
+================== ========================================== ==========================================
+
+The power-down current at ff rose from 7.98 to 8.61 nA against 100 nA, and
+the active current moved by 0.01 uA or less.
+
+The 7 um pfet sets the height of the pfet row, so gs_cmfb grows from 5646 to
+6249 um2 (75.4 um wide, 82.9 um high). ``signoff run signoff/core.toml -j 2``
+passes, with DRC, LVS and the planted layout fault, and the layout fault's
+patch still applies.
+
 Open figures
 ------------
 

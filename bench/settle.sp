@@ -73,7 +73,7 @@ xfoldn foldn_m foldn_g foldn_s 0 sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={n
 .control
 set num_threads=1
 save v(outp) v(outn) v(phi2) i(vfoldp) i(vfoldn) v(xdut.xota.tail) v(xdut.xota.tailc)
-tran 5n $&tstop
+tran 5n $&tstop 0 10n
 set wr_vecnames
 set wr_singlescale
 option numdgt=9

@@ -31,20 +31,20 @@ xs1nbp refn2 c1b vctl0 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.
 
 * across the sense capacitors while c2 is high
 * cr leaves vctl as c2 falls, so these switches set the sampled common mode. the pfet at vctl is
-* 3.5 um against the 1 um nfet and sets the sampled common mode, with the pfet at vctl0 setting
+* 4 um against the 1 um nfet and sets the sampled common mode, with the pfet at vctl0 setting
 * the cell's refresh error; together they centre both over the corners
 xs2pan1 refp1 c2 outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs2pan2 refp1 c2 outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs2pap1 refp1 c2b outp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2pap2 refp1 c2b outp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2pbn refp2 c2 vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2pbp refp2 c2b vctl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xs2pbp refp2 c2b vctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2nan1 refn1 c2 outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs2nan2 refn1 c2 outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs2nap1 refn1 c2b outn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2nap2 refn1 c2b outn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs2nbn refn2 c2 vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2nbp refn2 c2b vctl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xs2nbp refn2 c2b vctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamp of vctl to vdd
 * long and narrow because its off leakage charges vctl during conversion

@@ -1267,6 +1267,38 @@ The 7 um pfet sets the height of the pfet row, so gs_cmfb grows from 5646 to
 passes, with DRC, LVS and the planted layout fault, and the layout fault's
 patch still applies.
 
+Last step of the common-mode centring
+-------------------------------------
+
+The first clean-clone CI after the centring above (pfets of 3.5 um at vctl and
+7 um at vctl0) left the PPG setting's sampled common mode at 5.18 mV at tt
+against 5 mV (``ppg_vocm_sampled``), the CMFB loop still settling at the end of
+its 2.45 us phase 2. The pfet at vctl went to 4 um, which lowers both figures
+(``signoff sim signoff/gainstage.toml stage --samples 0`` with every ``--at``
+key, and ``signoff run signoff/core.toml``):
+
+=============================  =======  =======  =======  =======
+Figure (mV)                    tt       ss       ss_hot   ff
+=============================  =======  =======  =======  =======
+vocm_half_mv, PPG setting      4.59              -3.49    1.67
+vocm_half_mv, 100 kS/s         1.76              -3.28    -2.94
+vctl_error_mv (core)           -1.96    -1.67    -1.89    -1.72
+=============================  =======  =======  =======  =======
+
+ss was not run in the stage bench by hand; the clean-clone CI gives it.
+
+Settle bench step
+-----------------
+
+The settle bench's largest step went from 5 to 10 ns, which took its runs from
+about 34 to about 22 CPU-s each. Against the same runs at 5 ns (ss_hot and ff,
+every row's setting, ``signoff sim signoff/gainstage.toml settle --samples
+0``) the settling times moved by 0.2 % or less (3.336 to 3.341 us at ss_hot,
+1.932 to 1.936 us for the PPG setting with the reference 10 % low), the step's
+gain error by 0.004 points, and the least folding current, a dip some 40 ns
+wide that the steps sample, by up to 1.6 points (29.9 to 30.7 % for the PPG
+setting at ff).
+
 Open figures
 ------------
 

@@ -14,7 +14,7 @@ set fold    {10 1 5 10}
 set switch  {2 1 5 0.15}
 set pswitch {2 1 3 0.15}
 set cswitch {1 1 1 0.15}
-set vctlswitch {1 1 3.5 0.15}
+set vctlswitch {1 1 4 0.15}
 set vctl0switch {1 1 7 0.15}
 set small   {1 1 0.42 1}
 set sense   6.92

@@ -55,12 +55,13 @@ def figures(folder):
 
 
 def run_folder(out, bench, corner, iref, period):
-    """The run folder that signoff names after the corner and the settings given with --at."""
+    """The one run folder of the corner whose name carries the reference and the period given with --at."""
     base = ROOT / out / "spec" / bench
-    for name in (f"{corner}_iref_{iref}_period_{period}", f"{corner}_period_{period}_iref_{iref}"):
-        if (base / name).is_dir():
-            return base / name
-    return None
+    pattern = re.compile(rf"^{re.escape(corner)}_(gain|hold|iref|period)_")
+    matches = [path for path in sorted(base.glob(f"{corner}_*"))
+               if pattern.match(path.name) and f"_iref_{iref}" in path.name and f"_period_{period}" in path.name
+               and "sample" not in path.name]
+    return matches[0] if len(matches) == 1 else None
 
 
 class Report:
@@ -91,7 +92,7 @@ def judge(value, low=None, high=None):
 
 def settle_rows(report, iref, period, settle_max, jobs):
     out = f"build/rates/settle_{tag(iref)}"
-    command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS), "--samples", "0",
+    command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS), "--samples", "0", "--at", "gain=4",
                "--at", f"iref={iref}", "--at", f"period={period}", "-j", str(jobs), "--out", out]
     label, status = report.run(command)
     for corner in CORNERS:
@@ -133,6 +134,7 @@ def stage_rows(report, iref, period, jobs):
 
     out = f"build/rates/stage_{tag(iref)}"
     command = ["signoff", "sim", CONFIG, "stage", "--corner", ",".join(CORNERS), "--samples", "0",
+               "--at", "gain=4", "--at", "gain_after=4", "--at", f"hold={HOLD}",
                "--at", f"iref={iref}", "--at", f"period={period}", "-j", str(jobs), "--out", out]
     label, status = report.run(command)
     wake_expected = HOLD * float(period.rstrip("u"))

@@ -51,20 +51,20 @@ tt (1.8 V, 27 C), ss (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff (1.98 V,
 
 | Row (specification) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|
-| Closed-loop gain | 3.98 to 4.02 V/V | 3.9949 | 3.9953 | 3.9953 | 3.9943 | stage |
-| Active current, reference excluded | 20 uA at tt | 18.26 | 17.89 | 17.98 | 18.67 | stage |
-| Power-down current, macro alone | 100 nA at ff | 1.9 | 1.5 | 2.2 | 8.0 | stage |
+| Closed-loop gain | 3.98 to 4.02 V/V | 3.9949 | 3.9953 | 3.9952 | 3.9942 | stage |
+| Active current, reference excluded | 20 uA at tt | 18.27 | 17.90 | 17.99 | 18.67 | stage |
+| Power-down current, macro alone | 100 nA at ff | 1.9 | 1.5 | 2.1 | 8.6 | stage |
 | Release of power-down to ready | 50 us | 40.0 | 40.0 | 40.0 | 40.0 | stage |
-| Differential error at ready | 0.1 % | 0.0039 | 0.011 | 0.0080 | 0.0045 | stage |
-| Common-mode error at ready | 10 mV | 3.1 | 2.5 | 2.4 | 2.5 | stage |
-| Settling of the 1 V step to 0.1 % | 4 us | 2.61 | 2.85 | 3.13 | 2.45 | settle |
-| Least folding current, % of quiescent | 20 % | 39.1 | 43.1 | 47.5 | 39.0 | settle |
-| Phase margin, differential loop | 60 deg | 89.1 | 90.0 | 89.5 | 88.9 | loop |
-| Phase margin, CMFB loop | 50 deg | 91.9 | 92.1 | 92.2 | 91.8 | loop |
-| THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -89.5 | | | | thd |
-| Offset sigma, input-referred, 30 samples | 3 mV | 1.74 | | | | offset |
+| Differential error at ready | 0.1 % | 0.0030 | 0.0038 | 0.0079 | 0.0001 | stage |
+| Common-mode error at ready | 10 mV | 3.2 | 2.6 | 2.6 | 2.6 | stage |
+| Settling of the 1 V step to 0.1 % | 4 us | 2.81 | 3.03 | 3.34 | 2.61 | settle |
+| Least folding current, % of quiescent | 20 % | 43.1 | 46.8 | 49.2 | 44.0 | settle |
+| Phase margin, differential loop | 60 deg | 89.3 | 90.9 | 89.9 | 89.0 | loop |
+| Phase margin, CMFB loop | 50 deg | 92.0 | 92.2 | 92.3 | 91.8 | loop |
+| THD, 1.2 Vpp differential, 64 samples | -60 dB at tt | -96.6 | | | | thd |
+| Offset sigma, input-referred, 30 samples | 3 mV | 2.12 | | | | offset |
 | Noise estimate, input-referred (stretch) | 100 uVrms at tt | 124.7, missed | | | | noise |
-| Model against transistors, settled 1 V step | 2 mV at tt | 0.00063 | | | | model |
+| Model against transistors, settled 1 V step | 2 mV at tt | 0.00085 | | | | model |
 | SNDR on the model, 1024 samples (stretch) | 56 dB at tt | 58.75 | | | | model |
 
 The project's own rows, from the same run:
@@ -72,26 +72,59 @@ The project's own rows, from the same run:
 | Row (project) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|
 | Mid-rail switch resistance at vdd/2 | 10 kOhm | 0.83 | 8.31 | 3.31 | 0.32 | switch |
-| Gain at the 1 V step (the burst) | 3.98 to 4.02 V/V | 3.9935 | 3.9917 | 3.9848 | 3.9932 | stage |
-| Sampled output common mode against vdd/2 | -5 to 5 mV | 4.12 | -0.55 | -1.67 | 1.99 | stage |
-| Settling with iref 10 % low (0.9 uA) | 4 us | 2.89 | 3.14 | 3.44 | 2.70 | settle |
-| Settling, every one of 30 mismatch samples | 4 us | 2.47 to 2.78 | | 2.98 to 3.30 | | settle |
-| Least folding current, every one of 30 samples | 20 % | 37.5 to 42.8 | | | | settle |
+| Gain at the 1 V step (the burst) | 3.98 to 4.02 V/V | 3.9941 | 3.9923 | 3.9854 | 3.9938 | stage |
+| Sampled output common mode against vdd/2 | -5 to 5 mV | 1.76 | -2.00 | -3.28 | -2.94 | stage |
+| Settling with iref 10 % low (0.9 uA) | 4 us | 3.11 | 3.34 | 3.67 | 2.88 | settle |
+| Settling, every one of 30 mismatch samples | 4 us | 2.69 to 2.96 | | 3.21 to 3.51 | | settle |
+| Least folding current, every one of 30 samples | 20 % | 41.1 to 47.6 | | | | settle |
 | Sequencer's gate netlist, miscounted wake-ups, holds of 2 to 4 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
 | Sequencer's gate netlist, miscounted wake-ups, hold of 1 (phi1 edges 2, 5, 10 ns) | 0 | 0 | 0 | 0 | 0 | sequencer_edges |
 | PPG burst setting, release of power-down to ready, hold 5 | 25 us | 25.0 | 25.0 | 25.0 | 25.0 | stage |
-| PPG burst setting, differential error at ready | 0.1 % | 0.00094 | 0.0092 | 0.0098 | 0.00028 | stage |
-| PPG burst setting, common-mode error at ready | 10 mV | 3.07 | 3.45 | 3.58 | 1.78 | stage |
-| PPG burst setting, sampled output common mode against vdd/2 | -5 to 5 mV | 6.69, missed | -0.07 | -2.34 | 5.49, missed | stage |
-| Gain pins moved from 4 to 2 asleep, first conversion after ready against the settled output | 0.1 % at tt | 0.000065 | | | | stage |
+| PPG burst setting, differential error at ready | 0.1 % | 0.00045 | 0.0072 | 0.0098 | 0.00007 | stage |
+| PPG burst setting, common-mode error at ready | 10 mV | 3.10 | 3.47 | 3.87 | 2.01 | stage |
+| PPG burst setting, sampled output common mode against vdd/2 | -5 to 5 mV | 4.59 | -1.35 | -3.49 | 1.67 | stage |
+| PPG burst setting, settling of the 1 V step to 0.1 % | 2 us | 1.47 | 1.59 | 1.76 | 1.37 | settle |
+| PPG burst setting, settling with iref 10 % low (1.215 uA) | 2 us | 1.62 | 1.75 | 1.94 | 1.51 | settle |
+| PPG burst setting, settling, every one of 30 mismatch samples | 2 us | | | 1.69 to 1.85 | | settle |
+| PPG burst setting, least folding current | 20 % | 32.7 | 36.0 | 39.0 | 30.7 | settle |
+| PPG burst setting, gain error at the 1 V step | -0.5 to 0.5 % | -0.093 | -0.186 | -0.430 | -0.093 | settle |
+| PPG burst setting, gain error over +-0.6 V of output | -0.5 to 0.5 % | -0.068 | -0.068 | -0.069 | -0.082 | levels |
+| Gains 1 and 2 at 100 kS/s, settling of the 1 V step | 4 us | 1.52, 1.95 | 1.61, 2.09 | 1.77, 2.30 | 1.40, 1.81 | settle |
+| Gains 1 and 2, least folding current | 20 % | 32.5, 31.9 | 29.2, 33.5 | 35.3, 36.4 | 30.3, 29.5 | settle |
+| Gains 1 and 2, gain error over +-0.6 V of output | -0.5 to 0.5 % | -0.092, -0.095 | -0.059, -0.071 | -0.091, -0.083 | -0.071, -0.097 | levels |
+| Gain 8 at 50 kS/s, settling of the 1 V step | 8 us | 4.91 | 5.20 | 5.73 | 4.62 | settle |
+| Gain 8, least folding current | 20 % | 63.0 | 64.5 | 66.7 | 65.0 | settle |
+| Gain 8, gain error over +-0.6 V of output | -0.5 to 0.5 % | -0.237 | -0.217 | -0.221 | -0.268 | levels |
+| Gain pins moved from 4 to 2 asleep, first conversion after ready against the settled output | 0.1 % at tt | 0.0028 | | | | stage |
 
-The PPG and gain-change rows come from `signoff sim signoff/gainstage.toml stage`
-runs at each corner with the rows' parameters, not yet from a whole run. The
-PPG setting (gain 2, 200 kS/s, iref 1.35 uA) draws 24.35 uA at tt, or 121.7 pC
-per conversion against 182.7 pC at gain 4 and 100 kS/s.
+Each setting's gain at the 1 V output step is printed by the settle bench at
+every corner (`step_gain_error_pct`): -0.08 to -0.18 % at gain 1, -0.10 to
+-0.24 % at gain 2, -0.15 to -0.36 % at gain 4 and -0.27 to -0.64 % at gain 8
+(tt to ss_hot). Gain 8 has no row on it; its gain over +-0.6 V of output is
+held by the levels row.
+
+### Modes
+
+| Setting | Beta | Rate | iref | Current at tt | Charge per conversion | Settling, worst corner | Wake-up |
+|---|---|---|---|---|---|---|---|
+| gain 1 | 0.36 | 100 kS/s | 1 uA | as gain 4 | as gain 4 | 1.77 us | 40 us |
+| gain 2 | 0.27 | 100 kS/s | 1 uA | as gain 4 | as gain 4 | 2.30 us | 40 us |
+| gain 4 (the specification) | 0.17 | 100 kS/s | 1 uA | 18.27 uA | 182.7 pC | 3.34 us | 40 us |
+| gain 8 | 0.095 | 50 kS/s | 1 uA | as gain 4 | about 365 pC, calculated | 5.73 us | 80 us at hold 4 |
+| PPG burst, gain 2 | 0.27 | 200 kS/s | 1.35 uA | 24.35 uA | 121.8 pC | 1.76 us | 25 us at hold 5 |
+
+Beta comes from the model bench's block runs at tt (the setting's capacitors
+and the OTA's input capacitance), the current and charge from the stage bench,
+and the settling from the settle bench, all in the same run. The gain pins
+switch only capacitors and add no current, so gains 1, 2 and 8 draw the gain-4
+current; the stage bench ran the current at gain 4 and at the PPG setting
+only. Gain 8's wake-up is its hold of 4 periods at 50 kS/s, which no bench
+ran. The input-referred offset, noise and THD of every setting are in
+`doc/modes.rst` (`make modes`, tt), and gain 4 at lower rates in
+`doc/rates.rst` (`make rates`).
 
 The stage bench also prints the common-mode step between the phases
-(`vocm_step_mv`: -1.8, 0.3, 2.2 and 3.6 mV at tt, ss, ss_hot and ff). The
+(`vocm_step_mv`: -0.6, 1.0, 3.0 and 6.5 mV at tt, ss, ss_hot and ff). The
 wake-up figures are the worse of two wake-ups in one run, the first from the
 operating point asleep and the second after a burst and a 53 us sleep, both
 with the default reset hold of 4 periods (cycles = 3). The stage bench and the
@@ -102,7 +135,7 @@ design notes). The noise figure is an estimate from `.noise` in
 the phase 2 state plus the sampled kT/C, because ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt the OTA gives 92.4 uV
 of it and the kT/C 83.7 uV. The offset run uses 30 fixed-seed mismatch samples
-(range -3.2 to 3.2 mV).
+(range -3.6 to 5.6 mV).
 
 The logic rows come from the same run. They have no corner, because Icarus and
 the flow's own slow and fast corners bear on them alone.
@@ -126,13 +159,13 @@ on each cell alone with its extracted layout.
 | Row (core) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|
 | gs_ota open-loop gain, phase 2 load | 70 dB | 73.9 | 74.7 | 74.6 | 73.1 | ota_open_loop |
-| gs_cmfb settled vctl error | -5 to 5 mV | -2.81 | -2.16 | -2.49 | -4.40 | cmfb_refresh |
-| gs_cmfb share of the error left after one refresh | 0.5 | 0.401 | 0.385 | 0.381 | 0.412 | cmfb_refresh |
+| gs_cmfb settled vctl error | -5 to 5 mV | -1.96 | -1.67 | -1.89 | -1.72 | cmfb_refresh |
+| gs_cmfb share of the error left after one refresh | 0.5 | 0.399 | 0.383 | 0.379 | 0.409 | cmfb_refresh |
 
 | Cell | Area | Picture |
 |---|---|---|
 | gs_ota | 12500 um2 | `doc/gs_ota_layout.png` |
-| gs_cmfb | 5646 um2 | `doc/gs_cmfb_layout.png` |
+| gs_cmfb | 6249 um2 | `doc/gs_cmfb_layout.png` |
 
 Crossings of supply, temperature, skewed process and passives, the 300-sample
 offset run and the wake-hold sweep are in `doc/crossings.rst`,
@@ -141,13 +174,12 @@ common mode spreads with a sigma of 10.0 mV about vdd/2 at tt (-21.5 to
 22.5 mV over 30 samples of `make mismatch`, extracted core), so the next stage
 should not rely on it within 5 mV; this stays open in `signoff/pending`.
 
-Every part of the specification is built. The project's row on the PPG
-setting's sampled common mode is missed at tt and ff, so `signoff run` on
-`signoff/gainstage.toml` is expected to end in SIGNOFF OPEN, and
-`signoff/core.toml` in SIGNOFF PASS. `signoff/pending`, which CI prints after every
-run, holds that row, the noise stretch row, which three recorded attempts showed out of
-reach within the output headroom (`doc/design_notes.rst`), and the project's
-own item on the common mode under mismatch.
+Every part of the specification is built, and `signoff run` ends in SIGNOFF
+PASS on both configurations (clean-clone CI, 1019 s on 8 cores).
+`signoff/pending`, which CI prints after every run, holds the noise stretch
+row, which three recorded attempts showed out of reach within the output
+headroom (`doc/design_notes.rst`), and the project's own item on the common
+mode under mismatch.
 
 ## Use
 

@@ -953,6 +953,45 @@ short ones), which with core.toml and the unit tests gives about 14 minutes
 for the whole CI. The project's rows now start with the settle runs, whose
 single runs are the longest left, then the sequencer runs.
 
+CI time with the gain settings
+------------------------------
+
+Two clean-clone runs of ``.ci/run`` with an empty HOME on this 8-core machine,
+nothing else running, measured the whole CI once the gain settings, the PPG
+setting and their rows were in. The first took 1275 s (spec phase 1128 s,
+faults 78 s) and missed the 20 minutes. Its runs added up to 151 CPU-minutes,
+66 of them in 118 settle runs of 34 s each, so the spec phase was bound by
+CPU time, not by one run. The settle bench then took steps of up to 10 ns
+instead of 5 ns ("Settle bench step"), and the second run took 1019 s (spec
+phase 898 s, faults 46 s, core.toml 44 s) and ended in SIGNOFF PASS on both
+configurations. A trial that kept 5 ns breakpoints over the held phase 2 and
+50 ns steps elsewhere cost more per run, not less, and was dropped.
+
+CPU time and span of each bench in the second run, from the times of its run
+folders' files (start and end in seconds from the first run):
+
+=================  ====  =========  =====  =====  ===========
+Bench              Runs  CPU-min    Start  End    Longest (s)
+=================  ====  =========  =====  =====  ===========
+settle             118   38.5       0      686    36
+stage              9     38.5       0      500    268
+sequencer_edges    48    20.5       667    838    49
+levels             16    7.2        438    896    42
+offset             30    4.4        22     112    9
+thd                1     3.4        22     225    202
+model              1     2.7        112    273    162
+flow               1     1.1        114    178    64
+loop, noise,       10    0.2
+sequencer, switch
+Total                    116.5
+=================  ====  =========  =====  =====  ===========
+
+Against the table above (104 CPU-minutes before the split, 75 after it), the
+settings added 9 runs of the stage bench (the PPG setting at four corners and
+the gain change at tt), 58 settle runs (30 of them the PPG setting's mismatch
+at ss_hot) and 16 levels runs. The headroom deck is printed by ``make rates``
+and has no row, so ``signoff run`` leaves it out.
+
 Cascode bias across the reference current
 -----------------------------------------
 

@@ -343,8 +343,9 @@ run outside CI and its results recorded.
        bench keeps its 50 ps breakpoints only from each release to the tenth
        conversion after ready; the project's rows start with the longest
        runs; printed-only figures of the settings went to ``make modes``.
-     - Now: the CI time of a clean clone and the bench timing table in the
-       design notes ("CI time").
+     - Now: the CI time of a clean clone (1019 s on 8 cores with the gain
+       settings' rows) and the bench timing tables in the design notes ("CI
+       time", "CI time with the gain settings").
    * - MR2
      - vocm_sampled had 0.88 mV of room at tt and cmfb_error 0.60 mV at ff,
        and the gain switches move both.

@@ -1338,6 +1338,18 @@ gain error by 0.004 points, and the least folding current, a dip some 40 ns
 wide that the steps sample, by up to 1.6 points (29.9 to 30.7 % for the PPG
 setting at ff).
 
+Offset and THD after the S2 ramps and the CMFB switches
+--------------------------------------------------------
+
+The offset row at gain 4 rose from 1.805 mV to 2.116 mV sigma (30 samples,
+tt, offset bench) between the gain settings' first cut and the clean-clone
+run that followed the S2 gate ramps and the CMFB switch sizes, and THD at
+gain 1 fell from -83.3 to -75.1 dB (``make modes``). Both changes came in
+together and were not run apart, so the share of each is not known. Both
+figures stay inside their rows (3 mV at gain 4, -60 dB at gain 4's THD row);
+gain 1's offset sigma of 4.09 mV is larger than the specification's 3 mV,
+which is judged at gain 4 only.
+
 Open figures
 ------------
 

@@ -964,7 +964,9 @@ faults 78 s) and missed the 20 minutes. Its runs added up to 151 CPU-minutes,
 CPU time, not by one run. The settle bench then took steps of up to 10 ns
 instead of 5 ns ("Settle bench step"), and the second run took 1019 s (spec
 phase 898 s, faults 46 s, core.toml 44 s) and ended in SIGNOFF PASS on both
-configurations. A trial that kept 5 ns breakpoints over the held phase 2 and
+configurations. A third clean-clone run, after the make targets' tables and
+the documents were rerun, took 1082 s (spec phase 952 s, faults 62 s), also
+in SIGNOFF PASS. A trial that kept 5 ns breakpoints over the held phase 2 and
 50 ns steps elsewhere cost more per run, not less, and was dropped.
 
 CPU time and span of each bench in the second run, from the times of its run

@@ -175,7 +175,8 @@ common mode spreads with a sigma of 10.0 mV about vdd/2 at tt (-21.5 to
 should not rely on it within 5 mV; this stays open in `signoff/pending`.
 
 Every part of the specification is built, and `signoff run` ends in SIGNOFF
-PASS on both configurations (clean-clone CI, 1019 s on 8 cores).
+PASS on both configurations (clean-clone CI, 1019 and 1082 s on 8 cores in two
+runs).
 `signoff/pending`, which CI prints after every run, holds the noise stretch
 row, which three recorded attempts showed out of reach within the output
 headroom (`doc/design_notes.rst`), and the project's own item on the common

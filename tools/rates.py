@@ -90,22 +90,15 @@ def judge(value, low=None, high=None):
     return "met"
 
 
-def settle_rows(report, iref, period, settle_max, jobs):
-    out = f"build/rates/settle_{tag(iref)}"
-    command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS), "--samples", "0", "--at", "gain=4",
-               "--at", f"iref={iref}", "--at", f"period={period}", "-j", str(jobs), "--out", out]
-    label, status = report.run(command)
+def judge_corners(report, out, bench, iref, period, label, status, checks):
+    """Rows of each corner's run: a run without figures fails, and so does a figure it did not print."""
     for corner in CORNERS:
-        folder = run_folder(out, "settle", corner, iref, period)
+        folder = run_folder(out, bench, corner, iref, period)
         values = figures(folder) if folder else None
         if values is None:
-            report.fail("settle run", f"{corner}, {iref}", f"no figures (signoff exited with {status})", label)
-            report.row(corner, iref, period, "settle run", "failed", "", "failed", label)
+            report.fail(f"{bench} run", f"{corner}, {iref}", f"no figures (signoff exited with {status})", label)
+            report.row(corner, iref, period, f"{bench} run", "failed", "", "failed", label)
             continue
-        checks = (("settle_us", None, settle_max, f"at most {settle_max:g} us"),
-                  ("step_gain", GAIN * (1 - GAIN_TOLERANCE), GAIN * (1 + GAIN_TOLERANCE),
-                   f"{GAIN * (1 - GAIN_TOLERANCE):g} to {GAIN * (1 + GAIN_TOLERANCE):g}"),
-                  ("fold_min_pct", FOLD_MIN_PCT, None, f"at least {FOLD_MIN_PCT} %"))
         if "vod_final_v" in values:
             values["step_gain"] = GAIN * values["vod_final_v"]
         for figure, low, high, limit in checks:
@@ -114,17 +107,23 @@ def settle_rows(report, iref, period, settle_max, jobs):
                 report.fail(figure, f"{corner}, {iref}", "not printed", label)
                 report.row(corner, iref, period, figure, "missing", limit, "failed", label)
                 continue
-            verdict = judge(value, low, high)
-            report.row(corner, iref, period, figure, f"{value:.5g}", limit, verdict, label)
+            report.row(corner, iref, period, figure, f"{value:.5g}", limit, judge(value, low, high), label)
+
+
+def settle_rows(report, iref, period, settle_max, jobs):
+    out = f"build/rates/settle_{tag(iref)}"
+    command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS), "--samples", "0", "--at", "gain=4",
+               "--at", f"iref={iref}", "--at", f"period={period}", "-j", str(jobs), "--out", out]
+    label, status = report.run(command)
+    checks = (("settle_us", None, settle_max, f"at most {settle_max:g} us"),
+              ("step_gain", GAIN * (1 - GAIN_TOLERANCE), GAIN * (1 + GAIN_TOLERANCE),
+               f"{GAIN * (1 - GAIN_TOLERANCE):g} to {GAIN * (1 + GAIN_TOLERANCE):g}"),
+              ("fold_min_pct", FOLD_MIN_PCT, None, f"at least {FOLD_MIN_PCT} %"))
+    judge_corners(report, out, "settle", iref, period, label, status, checks)
 
 
 def stage_rows(report, iref, period, jobs):
     missing = {"iref", "period"} - deck_parameters("bench/stage.sp")
-    limits = (("idd_ua", None, IDD_MAX_UA, f"at most {IDD_MAX_UA} uA"),
-              ("ipd_na", None, IPD_MAX_NA, f"at most {IPD_MAX_NA} nA"),
-              ("wake_us", None, None, f"{HOLD} periods"),
-              ("wake_vod_pct", None, WAKE_VOD_MAX_PCT, f"at most {WAKE_VOD_MAX_PCT:g} %"),
-              ("wake_vocm_mv", None, WAKE_VOCM_MAX_MV, f"at most {WAKE_VOCM_MAX_MV} mV"))
     if missing:
         reason = f"bench/stage.sp has no .param {' or '.join(sorted(missing))}, so the stage bench was not run"
         for corner in CORNERS:
@@ -137,25 +136,14 @@ def stage_rows(report, iref, period, jobs):
                "--at", "gain=4", "--at", "gain_after=4", "--at", f"hold={HOLD}",
                "--at", f"iref={iref}", "--at", f"period={period}", "-j", str(jobs), "--out", out]
     label, status = report.run(command)
-    wake_expected = HOLD * float(period.rstrip("u"))
-    for corner in CORNERS:
-        folder = run_folder(out, "stage", corner, iref, period)
-        values = figures(folder) if folder else None
-        if values is None:
-            report.fail("stage run", f"{corner}, {iref}", f"no figures (signoff exited with {status})", label)
-            report.row(corner, iref, period, "stage run", "failed", "", "failed", label)
-            continue
-        for figure, low, high, limit in limits:
-            value = values.get(figure)
-            if value is None:
-                report.fail(figure, f"{corner}, {iref}", "not printed", label)
-                report.row(corner, iref, period, figure, "missing", limit, "failed", label)
-                continue
-            if figure == "wake_us":
-                verdict = "met" if abs(value - wake_expected) <= 0.05 * float(period.rstrip("u")) else "missed"
-            else:
-                verdict = judge(value, low, high)
-            report.row(corner, iref, period, figure, f"{value:.5g}", limit, verdict, label)
+    # the wake-up is the hold in periods, within 5 % of a period
+    period_us = float(period.rstrip("u"))
+    checks = (("idd_ua", None, IDD_MAX_UA, f"at most {IDD_MAX_UA} uA"),
+              ("ipd_na", None, IPD_MAX_NA, f"at most {IPD_MAX_NA} nA"),
+              ("wake_us", (HOLD - 0.05) * period_us, (HOLD + 0.05) * period_us, f"{HOLD} periods"),
+              ("wake_vod_pct", None, WAKE_VOD_MAX_PCT, f"at most {WAKE_VOD_MAX_PCT:g} %"),
+              ("wake_vocm_mv", None, WAKE_VOCM_MAX_MV, f"at most {WAKE_VOCM_MAX_MV} mV"))
+    judge_corners(report, out, "stage", iref, period, label, status, checks)
 
 
 def current_rows(report, jobs):

@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv rtl layout test pytest signoff pending crossings mismatch wake-holds linearity rates modes datasheet clean
+.PHONY: all venv rtl layout $(LEAVES:%=layout-%) test pytest signoff pending crossings mismatch wake-holds linearity rates modes datasheet clean
 
 all: venv rtl layout
 
@@ -27,11 +27,15 @@ build/rtl/gs_sequencer.v: rtl/gs_sequencer.sv flow/synth.tcl
 build/rtl/gs_sequencer.sp: build/rtl/gs_sequencer.v flow/spice_netlist.py | venv
 	$(PYTHON) flow/spice_netlist.py $< $@
 
-# gs_ota and gs_cmfb drawn from the kit's device generators into build/layout
-layout:
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl \
-	  </dev/null >build/layout/draw.log 2>&1 || { cat build/layout/draw.log; exit 1; }
+# each leaf drawn by its own Magic script from the kit's device generators into build/layout
+LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/gs_*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LEAVES:%=layout-%)
+
+layout-%:
+	@mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 
 # the pending list is printed whatever the verdict, then make fails if a run failed
 test: pytest

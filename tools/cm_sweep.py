@@ -1,6 +1,6 @@
 """Sensitivity of the two common-mode figures to the switch widths of gs_cmfb.
 
-Each variant redraws gs_cmfb from a copy of layout/draw.tcl with some switch groups resized, then
+Each variant redraws gs_cmfb from a copy of layout/gs_cmfb.tcl with some switch groups resized, then
 runs the cell's refresh bench and the stage bench on it, extracted, and writes a table.
 Exits non-zero when a run failed or printed no figure.
 """
@@ -15,7 +15,7 @@ from restable import echo, table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/cm_sweep.toml"
-DRAW = "layout/draw.tcl"
+DRAW = "layout/gs_cmfb.tcl"
 DOC = "build/cm_sweep/table.rst"
 CORNERS = ("tt", "ss", "ss_hot", "ff")
 
@@ -46,11 +46,10 @@ def draw(variant):
         units, fingers, _, length = known[name]
         text = re.sub(rf"^set {name} +\{{[^}}]*\}}", f"set {name} {{{units} {fingers} {width:g} {length}}}",
                       text, flags=re.M)
-    text = text.replace("set out build/layout", f"set out {folder}")
-    # the ota is drawn too, since the script draws both cells; only the cmfb is taken from here
-    (ROOT / folder / "draw.tcl").write_text(text)
+    text = text.replace("source layout/lib.tcl\n", f"source layout/lib.tcl\nset out {folder}\n")
+    (ROOT / folder / "gs_cmfb.tcl").write_text(text)
     magicrc = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-    command = (f"magic -dnull -noconsole -rcfile {magicrc} {folder}/draw.tcl "
+    command = (f"magic -dnull -noconsole -rcfile {magicrc} {folder}/gs_cmfb.tcl "
                f"</dev/null >{folder}/draw.log 2>&1")
     subprocess.run(["bash", "-c", command], cwd=ROOT, check=True)
     if not (ROOT / folder / "gs_cmfb.gds").exists():

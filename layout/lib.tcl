@@ -1,24 +1,8 @@
+# procedures shared by the layout scripts of the leaves; each script sources this
+# file from the project root, draws one cell and writes build/layout/CELL.gds
+
 set out build/layout
-
-# gs_ota groups: units a side, fingers a unit, finger width, length
-set tail    {10 2 1.25 5}
-set tailcas {10 1 2.5 1}
-set pair    {2 4 12.5 1}
-set load    {8 2 1.25 5}
-set ctl     {2 2 1.25 5}
-set pcas    {10 1 2.5 1}
-set ncas    {5 1 9 1}
-set fold    {10 1 5 10}
-
-# gs_cmfb groups: units a device, fingers a unit, finger width, length
-set switch  {2 1 5 0.15}
-set pswitch {2 1 3 0.15}
-set cswitch {1 1 1 0.15}
-set vctlswitch {1 1 4 0.15}
-set vctl0switch {1 1 7 0.15}
-set small   {1 1 0.42 1}
-set sense   6.92
-set refresh 13.99
+set cells {}
 
 # routing grid
 set pitch 0.6
@@ -438,100 +422,6 @@ proc widest {rows} {
     expr {ceil($xhalf) + 1}
 }
 
-proc draw_ota {} {
-    global tail tailcas pair load ctl pcas ncas fold tracks straps boxes out
-
-    new_cell gs_ota
-
-    # the b rows hold the swapped units under the reversed tracks, so the two
-    # sides see the same neighbours over a pair of rows
-    lassign $fold n nf w l
-    set p [list $nf foldp vbn vss $w]
-    set q [list $nf foldn vbn vss $w]
-    set fold_a [with_dummies [abba $p $q [expr {$n / 2}]] $w]
-    set fold_b [swapped $fold_a $p $q]
-    set rows [list [list fold_b nfet $l $fold_b {foldn vss foldp} vbn vss]]
-    lappend rows [list fold_a nfet $l $fold_a {foldp vss foldn} vbn vss]
-
-    # foldn starts the cascode row, so that each folding net has its tracks on
-    # both sides of one tap strip
-    lassign $ncas n nf w l
-    set units [abba [list $nf outp vbnc foldp $w] [list $nf outn vbnc foldn $w] $n]
-    lappend rows [list ncas nfet $l [with_dummies $units $w] {foldn outn outp foldp} vbnc vss]
-
-    lassign $pcas n nf w l
-    set units [interleave [list $nf outp vbpc loadp $w] [list $nf outn vbpc loadn $w] $n]
-    lappend rows [list pcas pfet $l [with_dummies $units $w] {loadp outp outn loadn} vbpc vdd]
-
-    # vctl units of both sides in the middle of each load row
-    lassign $ctl nc nf w
-    set cp [list $nf loadp vctl vdd $w]
-    set cn [list $nf loadn vctl vdd $w]
-    lassign $load n nf w l
-    set lp [list $nf loadp vctl0 vdd $w]
-    set ln [list $nf loadn vctl0 vdd $w]
-    set loads [centroid $lp $ln [expr {$n / 2}]]
-    set middle [expr {[llength $loads] / 2}]
-    set load_a [with_dummies [concat [lrange $loads 0 [expr {$middle - 1}]] \
-        [centroid $cp $cn [expr {$nc / 2}]] [lrange $loads $middle end]] $w]
-    set load_b [swapped [swapped $load_a $lp $ln] $cp $cn]
-    lappend rows [list load_b pfet $l $load_b {loadn vdd loadp} {vctl0 vctl} vdd]
-    lappend rows [list load_a pfet $l $load_a {loadp vdd loadn} {vctl0 vctl} vdd]
-
-    # common-centroid quad of the input pair in a well of its own, tapped above
-    # and below
-    lassign $pair n nf w l
-    set units [with_dummies [mirrored [alternate [list $nf foldn inp tail $w] [list $nf foldp inn tail $w] $n]] $w]
-    lappend rows [list pair pfet $l $units {foldp tail foldn} {inp inn} tail 0 lower_tap]
-    set xtail [expr {[row_width $l $units 1.0] / 2 + 1}]
-
-    lassign $tailcas n nf w l
-    set units [lrepeat $n [list $nf tail vbpc tailc $w]]
-    lappend rows [list tailcas pfet $l [with_dummies $units $w] {tailc tail} vbpc vdd]
-
-    lassign $tail n nf w l
-    set units [lrepeat $n [list $nf tailc vbp vdd $w]]
-    lappend rows [list tail pfet $l [with_dummies $units $w] {vdd tailc} vbp vdd]
-
-    spine_columns [widest $rows] \
-        {vdd vss outp loadp foldp inp vbp vbpc vctl0 vctl} \
-        {vdd vss outn loadn foldn inn vbn vbnc vctl0 vctl}
-    dict set straps tail $xtail
-    dict set straps tailc -2
-
-    foreach row $rows {
-        place_row {*}$row
-    }
-
-    # tail strap beside the pair, from the tail cascode drains to the pair's
-    # sources and both well taps
-    strap $xtail [dict get $tracks tailcas tail] [dict get $tracks pair tail] \
-        [dict get $tracks pair tap] [dict get $tracks pair lower_tap]
-    cut2 $xtail [dict get $tracks tailcas tail]
-    cut2 $xtail [dict get $tracks pair tail]
-    cut2 $xtail [dict get $tracks pair tap]
-    cut2 $xtail [dict get $tracks pair lower_tap]
-
-    # tail source drains to the tail cascode sources
-    strap -2 [dict get $tracks tailcas tailc] [dict get $tracks tail tailc]
-    cut2 -2 [dict get $tracks tailcas tailc]
-    cut2 -2 [dict get $tracks tail tailc]
-
-    set ring [substrate_ring [dict get $boxes pair well] 1.25]
-
-    # fill keep-out over every row and the ring
-    dict for {name box} $boxes {
-        lassign [dict get $box span] x0 y0 x1 y1
-        fill_block [expr {$x0 - 2}] $y0 [expr {$x1 + 2}] $y1
-    }
-    lassign $ring x0 y0 x1 y1
-    fill_block [expr {$x0 - 1}] [expr {$y0 - 1}] [expr {$x1 + 1}] [expr {$y1 + 1}]
-
-    draw_spines {vdd vss inp inn outp outn vctl vctl0 vbp vbpc vbn vbnc}
-    gds write $out/gs_ota.gds
-    write_keepout gs_ota
-}
-
 # both plates go down on metal4 to metal3 spines; the generator puts the bottom
 # plate's via3 on the east side, so the n side is flipped to mirror the p side
 proc mim_plan {w x top bottom} {
@@ -556,88 +446,14 @@ proc mim_place {w x y top bottom} {
     lappend reach [list $top $xt $ylow] [list $bottom $xb $ylow]
 }
 
-proc draw_cmfb {} {
-    global switch pswitch cswitch vctlswitch vctl0switch small sense refresh out
 
-    new_cell gs_cmfb
-
-    # the n side mirrors the p side, which uses refp1, refp2 and outp; nfets
-    # first, then pfets
-    set rows {}
-    foreach {type g1 g2 size rail} [list nfet c1 c2 $switch vss pfet c1b c2b $pswitch vdd] {
-        foreach side {p n} {
-            set units {}
-            foreach {gate net ref} [list $g1 vcmo ref${side}1 $g1 vctl0 ref${side}2 \
-                                        $g2 out$side ref${side}1 $g2 vctl ref${side}2] {
-                if {$net eq "vctl" && $type eq "pfet"} {
-                    lassign $vctlswitch n nf w l
-                } elseif {$net eq "vctl0" && $type eq "pfet"} {
-                    lassign $vctl0switch n nf w l
-                } else {
-                    lassign [expr {$net in {vctl vctl0} ? $cswitch : $size}] n nf w l
-                }
-                lappend units {*}[lrepeat $n [list $nf $ref $gate $net $w]]
-            }
-            if {$side eq "n"} {
-                set units [lreverse $units]
-            }
-            lappend rows [list [string index $type 0]switch_$side $type $l $units \
-                [list ref${side}1 vcmo out$side vctl vctl0 ref${side}2] [list $g1 $g2] $rail 1]
-        }
+# runs a cell's drawing procedure; a Tcl error ends Magic with status 1, since
+# Magic itself exits 0 after a failed script
+proc run_draw {procedure} {
+    if {[catch {$procedure} message]} {
+        puts stderr "layout: $message"
+        puts stderr $::errorInfo
+        exit 1
     }
-
-    # power-down inverter and clamps
-    lassign $small n nf w l
-    set rows [linsert $rows 0 [list pdn nfet $l [list [list $nf pdb pd vss $w]] {vss pdb} pd vss 1]]
-    set units [list [list $nf pdb pd vdd $w] [list $nf vctl pdb vdd $w] \
-        [list $nf outp pdb vdd $w] [list $nf outn pdb vdd $w]]
-    lappend rows [list pdp pfet $l $units {vdd pdb vctl outp outn} {pd pdb} vdd 1]
-
-    # Cr outside, Cc inside, mirrored about the middle
-    set xc [expr {1 + $sense / 2.0 + 0.93}]
-    set xr [expr {$xc + $sense / 2.0 + 0.93 + 2 + $refresh / 2.0 + 0.93}]
-    set caps [list \
-        [list $refresh -$xr refp2 refp1] [list $sense -$xc vctl outp] \
-        [list $sense $xc vctl outn] [list $refresh $xr refn2 refn1]]
-    foreach cap $caps {
-        mim_plan {*}$cap
-    }
-    set xhalf [expr {$xr + $refresh / 2.0 + 1.5}]
-    spine_columns $xhalf {vdd vss vcmo vctl0 c1 c1b pd pdb} {vdd vss vcmo vctl0 c2 c2b}
-
-    foreach row $rows {
-        place_row {*}$row
-    }
-
-    global ybase boxes
-    set ycap [expr {$ybase + 3 + $refresh / 2.0}]
-    foreach cap $caps {
-        lassign $cap w x top bottom
-        mim_place $w $x [expr {$ycap - ($refresh - $w) / 2.0}] $top $bottom
-    }
-    balance {outp outn} {refp1 refn1} {refp2 refn2}
-
-    # fill keep-out over the rows and the capacitors
-    dict for {name box} $boxes {
-        lassign [dict get $box span] x0 y0 x1 y1
-        fill_block [expr {$x0 - 1}] $y0 [expr {$x1 + 1}] $y1
-    }
-    set top [expr {$ycap + $refresh / 2.0 + 1}]
-    fill_block [expr {-$xr - $refresh / 2.0 - 2}] [expr {$ycap - $refresh / 2.0 - 3}] \
-        [expr {$xr + $refresh / 2.0 + 2}] $top
-
-    draw_spines {vdd vss outp outn vctl vcmo vctl0 c1 c1b c2 c2b pd}
-    gds write $out/gs_cmfb.gds
-    write_keepout gs_cmfb
+    exit 0
 }
-
-set cells {}
-if {[catch {
-    draw_ota
-    draw_cmfb
-} message]} {
-    puts stderr "draw.tcl: $message"
-    puts stderr $errorInfo
-    exit 1
-}
-exit 0

@@ -36,7 +36,7 @@ rinn inns inn 1k
 xbias vdd 0 iref pd vbp vbpc vbn vbnc vctl0 vcmi vcmo gs_bias
 xsw vdd 0 inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb
 + botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn enb enbb enc encb enf enfb gs_switch
-xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn gs_caps
+xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn 0 gs_caps
 xota vdd 0 topn topp otap otan vctl vctl0 vbp vbpc vbn vbnc gs_ota
 xcmfb vdd 0 outp outn vctl vcmo vctl0 c2 c2b c1 c1b pd gs_cmfb
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62

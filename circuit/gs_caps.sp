@@ -1,5 +1,5 @@
 * gs_caps: sampling and feedback capacitor arrays
-.subckt gs_caps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn
+.subckt gs_caps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn vss
 
 * pin c1 of sky130_fd_pr__cap_mim_m3_1 is the metal3 bottom plate and c0 the capm top plate,
 * so c1 goes to the driven node and c0 to the summing node. the model has no plate parasitic.

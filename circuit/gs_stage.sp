@@ -6,7 +6,7 @@ xphase vdd vss phi1 phi2 pd cfrst ps psb pa pab pr prb c1 c1b c2 c2b
 + gain1 gain0 enb enbb enc encb enf enfb vbp vbn gs_phase
 xsw vdd vss inp inn botp botn topp topn outp outn vcmi ps psb pa pab pr prb
 + botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn enb enbb enc encb enf enfb gs_switch
-xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn gs_caps
+xcaps botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn vss gs_caps
 * the ota inverts to its own side, so topp drives inn and topn drives inp
 xota vdd vss topn topp outp outn vctl vctl0 vbp vbpc vbn vbnc gs_ota
 * cr is refreshed in phase 2 and sits across cc in phase 1, so the outputs drive only cc while they settle

@@ -1,5 +1,6 @@
-# Generates doc/gs_ota_layout.png and doc/gs_cmfb_layout.png from the GDS in
-# build/layout. Run from the project root: klayout -zz -r layout/snapshot.py
+# Generates doc/CELL_layout.png for every leaf drawn in build/layout, or for the cells named
+# in $CELLS. Run from the project root: klayout -zz -r layout/snapshot.py
+import glob
 import os
 
 import pya
@@ -7,7 +8,9 @@ import pya
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 width = 1200
 
-for cell in ("gs_ota", "gs_cmfb"):
+drawn = sorted(os.path.basename(path)[:-4] for path in glob.glob("build/layout/gs_*.gds")
+               if not path.endswith("_keepout.gds"))
+for cell in os.environ.get("CELLS", " ".join(drawn)).split():
     view = pya.LayoutView()
     view.load_layout(f"build/layout/{cell}.gds", 0)
     view.load_layer_props(layers)

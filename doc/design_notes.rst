@@ -1363,3 +1363,64 @@ gs_ota and gs_cmfb extracted, ``signoff run signoff/gainstage.toml``). It was
 bandwidth over which the OTA's noise is integrated. The three attempts of
 "Noise of the folding and load devices" show it out of reach within the
 headroom of the output stacks at ss_hot.
+
+Drawing gs_caps
+---------------
+
+gs_caps is drawn by ``layout/gs_caps.tcl`` as one row of twelve units a side,
+with the p row above the n row and a row of twelve dummies beyond each. Each
+active row reads ``D C B A C F1 F2 C A B C D`` from west to east, so groups
+A, B and C and the pair F1 and F2 are centred on the row. Gain 8's Cf is F1
+alone and sits half a pitch off the centre. It was kept as one whole unit
+rather than two half units, because half units have another ratio of edge to
+area and would give the ratios an error of their own, which the ratio rows
+would then see.
+
+The generator puts the bottom plate's via3 strip on one side of the unit.
+Every second unit is flipped east to west, so that strips face strips and top
+plates face top plates across each gap. The summing nets leave the top plates
+on metal4 stubs for metal3 tracks above each row, behind a vss shield on
+metal3 beside the plates. The driven nets leave the bottom plates on metal3
+stubs for metal2 tracks on the side between the two rows. The summing and
+driven wiring therefore never cross. The dummies tie both plates to vss, and
+the cell has its own substrate tap under the middle vss tracks. Without that
+tap, Magic extracted the bottom plates' substrate capacitance to a floating
+``untied_substrate`` node. The cell gained a ``vss`` port for the dummies,
+the shield and the tap.
+
+Unit size
+~~~~~~~~~
+
+With 11.03 um sides (0.25 pF in the model), each extracted unit measured
+261.5 fF between its plates. The extraction adds about 11.5 fF from the
+capm edge to the bottom plate on top of the model's own perimeter term, the
+same on every unit within 0.1 fF. That is 4.6 % more Cs and Cf than the
+schematic. Run on the schematic of the other leaves
+(``signoff sim signoff/gainstage.toml settle --corner ss_hot --at gain=2
+--at iref=1.215u,1.35u --at period=5u --samples 0``), it raised the PPG
+setting's settling with the reference 10 % low from 1.94 to 1.98 us against
+its 2 us row. The unit went to 10.78 um sides (0.239 pF in the model), so
+that a drawn unit simulates as 250.0 fF, as planned.
+
+Ratio rows
+~~~~~~~~~~
+
+``bench/caps_ratio.sp`` holds one copy of the extracted array for each gain
+setting and side. It drives the summing node in an ac run and reads the
+currents of the enabled bottom plates and of the outputs on both sides. The
+differential ratio takes the other side's plates with a minus sign. At the
+first cut, one flipped unit of the n row sat unflipped, because ``getcell``
+takes one orientation word and read ``h v`` as ``v``. That put F1n's bottom
+strip beside F2n's top plate, 0.43 fF more Cf on the n side, and gain 1's
+ratio error went to -0.079 %. Rotating by 180 degrees fixed it. 
+The summing node's parasitic at gain 2, everything on topp, topbp and topfp
+other than their own plates, first came to 37.5 fF (sum of the extracted
+capacitors by net pair, ``signoff extract signoff/core.toml gs_caps``). Of
+that, 15.3 fF lay between topp and the shield and substrate and 9.1 fF
+between topbp and the idle topcp beside it, with every summing track running
+the whole row to a port at its west end. Each summing track now spans only
+its own units, the tracks run at a 1.6 um pitch, and topcp's track is the
+outermost, 3 um from topbp's. The parasitic at gain 2 fell to 19.5 fF
+(12.9 fF at gain 1, 31.3 fF at gain 4, tt). The PPG setting's settling at
+ss_hot with the reference 10 % low went from 1.984 to 1.971 us against
+1.936 us with the schematic array (the other three leaves still schematic).

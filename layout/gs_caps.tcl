@@ -2,7 +2,7 @@
 source layout/lib.tcl
 
 # unit side in um, the gap between plates and the unit pitch
-set unit 11.03
+set unit 10.78
 set gap 1.2
 
 # one row a side, a dummy at each end; every group is centred on the row, and gain 8's lone
@@ -20,13 +20,11 @@ set plates {
 }
 
 # channels: summing nets above each row on metal3, driven nets below it on metal2, in order
-# outwards from the row
-set top_tracks {topp topfp topbp topcp}
+# outwards from the row, each summing track with its distance from the one before. Group c's
+# track is outermost and set apart, because at gains 1 and 2 it idles at vcmi and its coupling
+# loads the summing node. Each summing track spans only its own units.
+set top_tracks {topfp 1.6 topp 1.6 topbp 1.6 topcp 3.0 vss 1.6}
 set bottom_tracks {botp outp botbp botcp}
-
-# the summing tracks are spaced wider than the driven ones, because their coupling to the
-# shield and to idle groups loads the summing node
-set track_pitch 1.6
 set bottom_pitch 1.0
 set track_width 0.4
 
@@ -58,14 +56,14 @@ proc orientation {flip dir} {
 }
 
 # plate geometry of the generated unit, relative to its origin, unflipped
-set plate_half_y 5.715
-set top_half_y 5.32
+set plate_half_y [expr {$unit / 2.0 + 0.2}]
+set top_half_y [expr {$unit / 2.0 - 0.195}]
 set top_x -0.73
 
 # one row of units centred on y0; dir is +1 when the summing channel lies above the row
 proc draw_row {y0 dir side} {
     global row_units plates unit gap plate_half_y top_half_y top_x
-    global top_tracks bottom_tracks track_pitch bottom_pitch track_width row_extent tracks
+    global top_tracks bottom_tracks bottom_pitch track_width row_extent tracks
     set cell [unit_cell]
     set pitch [expr {$unit + 1.86 + $gap}]
     set n [llength $row_units]
@@ -75,12 +73,13 @@ proc draw_row {y0 dir side} {
     # channel track positions
     set y_shield [expr {$y0 + $dir * ($plate_half_y + 1.2 + 0.3)}]
     set y_top {}
-    set k 0
-    foreach net $top_tracks {
-        dict set y_top $net [expr {$y_shield + $dir * ($k + 1) * $track_pitch}]
-        incr k
+    set y $y_shield
+    foreach {net space} $top_tracks {
+        set y [expr {$y + $dir * $space}]
+        dict set y_top $net $y
     }
-    set y_outer [expr {$y_shield + $dir * ($k + 1) * $track_pitch}]
+    set y_outer [dict get $y_top vss]
+    dict unset y_top vss
     set y_bottom {}
     set k 0
     foreach net $bottom_tracks {
@@ -89,6 +88,7 @@ proc draw_row {y0 dir side} {
     }
     set y_vss [expr {$y0 - $dir * ($plate_half_y + 1.0 + $k * $bottom_pitch)}]
 
+    set spans {}
     set i 0
     foreach kind $row_units {
         set x [expr {$x_first + $i * $pitch}]
@@ -103,6 +103,7 @@ proc draw_row {y0 dir side} {
         set y_to [expr {$top eq "vss" ? $y_shield : [dict get $y_top $top]}]
         rect m4 [expr {$xt - 0.25}] [expr {min($y_from, $y_to)}] [expr {$xt + 0.25}] [expr {max($y_from, $y_to)}]
         cut3 $xt $y_to
+        dict lappend spans $top $xt
 
         # bottom plate down to its track on metal3, with a via2 to the metal2 track
         set y_from [expr {$y0 - $dir * ($plate_half_y - 0.5)}]
@@ -120,12 +121,14 @@ proc draw_row {y0 dir side} {
     rect m3 $x0 [expr {$y_shield - 0.3}] $x1 [expr {$y_shield + 0.3}]
     rect m3 $x0 [expr {$y_outer - 0.3}] $x1 [expr {$y_outer + 0.3}]
     dict for {net y} $y_top {
-        rect m3 $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
-        dict set tracks [side_net $net $side] [list m3 $y]
+        set xs [lsort -real [dict get $spans $net]]
+        set xa [expr {[lindex $xs 0] - 1}]
+        rect m3 $xa [expr {$y - $h}] [expr {[lindex $xs end] + 1}] [expr {$y + $h}]
+        dict set tracks [side_net $net $side] [list m3 $y $xa]
     }
     dict for {net y} $y_bottom {
         rect m2 $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
-        dict set tracks [side_net $net $side] [list m2 $y]
+        dict set tracks [side_net $net $side] [list m2 $y [expr {$x0 + 0.4}]]
     }
     rect m2 $x0 [expr {$y_vss - 0.3}] $x1 [expr {$y_vss + 0.3}]
     return [list $y_shield $y_outer $y_vss]
@@ -191,8 +194,8 @@ proc draw_caps {} {
     # ports at the west ends of the tracks
     set index 1
     foreach net {botp botn topp topn outp outn botbp botbn botcp botcn topbp topbn topcp topcn topfp topfn} {
-        lassign [dict get $tracks $net] layer y
-        set x [expr {$x0 - 2.6}]
+        lassign [dict get $tracks $net] layer y xa
+        set x [expr {$xa + 0.3}]
         box values [um [expr {$x - 0.3}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.2}]]
         label $net c [expr {$layer eq "m3" ? "metal3" : "metal2"}]
         port make $index

@@ -9,9 +9,21 @@ sys.path.insert(0, str(ROOT / "tools"))
 from restable import limit_text, netlist_source, table  # noqa: E402
 
 
-def test_drawn_cells_are_named_extracted():
-    assert netlist_source("signoff/gainstage.toml") == \
+def test_drawn_cells_are_named_extracted(tmp_path):
+    config = tmp_path / "part.toml"
+    config.write_text('[library]\ncells = ["gs_ota", "gs_cmfb", "gs_bias"]\n'
+                      '[[cell]]\nname = "gs_ota"\nlayout = "a.gds"\n'
+                      '[[cell]]\nname = "gs_cmfb"\nlayout = "b.gds"\n')
+    assert netlist_source(config) == \
         "runs with gs_ota and gs_cmfb extracted and the other blocks schematic"
+
+
+def test_every_cell_drawn_is_named_so(tmp_path):
+    config = tmp_path / "whole.toml"
+    config.write_text('[library]\ncells = ["gs_ota", "gs_cmfb"]\n'
+                      '[[cell]]\nname = "gs_ota"\nlayout = "a.gds"\n'
+                      '[[cell]]\nname = "gs_cmfb"\nlayout = "b.gds"\n')
+    assert netlist_source(config) == "runs with every block extracted"
 
 
 def test_configuration_without_layouts_is_schematic(tmp_path):

@@ -39,9 +39,12 @@ def limit_text(row, unit=True):
 def netlist_source(config):
     """How the runs of a configuration see the blocks: drawn cells extracted, the rest schematic."""
     with open(ROOT / config, "rb") as handle:
-        drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+        settings = tomllib.load(handle)
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
     if not drawn:
         return "schematic runs"
+    if set(settings.get("library", {}).get("cells", [])) <= set(drawn):
+        return "runs with every block extracted"
     names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
     return f"runs with {names} extracted and the other blocks schematic"
 

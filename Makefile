@@ -45,10 +45,20 @@ test: pytest
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# the drawn cells' configurations run on two cores each beside the models configuration, which
+# takes every core for most of the run; their output follows its own
+MODELS := signoff/gainstage.toml
+OTHERS := $(filter-out $(MODELS),$(CONFIGS))
+
 signoff: venv rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(OTHERS); do \
+	  signoff run -j 2 $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MODELS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHERS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1363,3 +1363,119 @@ gs_ota and gs_cmfb extracted, ``signoff run signoff/gainstage.toml``). It was
 bandwidth over which the OTA's noise is integrated. The three attempts of
 "Noise of the folding and load devices" show it out of reach within the
 headroom of the output stacks at ss_hot.
+
+Layout of gs_switch
+-------------------
+
+gs_switch is drawn by ``layout/gs_switch.tcl`` in eight rows from the kit's
+device generators, with the p side on the left and its mirror image, the n
+side, on the right. From the bottom up:
+
+===================  ======  ==========================================================
+Row                  Type    Devices, left to right
+===================  ======  ==========================================================
+S3 pfets             pfet    S3 of each side
+summing node         nfet    top-plate series gates f, c, b and S3 of the p side, mirrored
+top-plate clamps     nfet    clamps of the f, c and b top plates, mirrored
+bottom-plate clamps  nfet    clamps of the c and b bottom plates, mirrored
+large nfets          nfet    dummy, group c, group b, S1, two halves of S2, mirrored, dummy
+large pfets          pfet    as the large nfets
+S4 pfet              pfet    dummy, two halves of S4, dummy
+S4 nfet              nfet    dummy, two halves of S4, dummy
+===================  ======  ==========================================================
+
+The summing-node rows sit at one end and S4 at the other, so topp, topn and
+the top-plate nets of the groups are separated from inp, inn, outp and outn by
+at least the bottom-plate clamp row (the extracted coupling between them is
+below 0.01 fF). S2 and S4 join the two sides, so each is drawn as two
+single-finger halves of 5 um on the axis, turned so that the two halves are
+mirror images of each other. The schematic's w = 10 nf = 2 matches them in
+LVS. The S/D and gate tracks are on metal 2, and the vertical wiring is on
+metal 3 columns at a 1.2 um pitch over the rows, mirrored about the axis. Nets
+whose rows do not overlap share a column (topp, botp and outp at -1.2 um).
+vcmi runs on the axis, and vss and vdd, pr and prb have a column on each
+side. Every port is labelled on its metal 3 column in the top cell. The rows
+and the fill keep-out are written as for gs_ota and gs_cmfb.
+
+The cell is 24.6 by 73.3 um (1803 um2) with 258 fF of extracted wiring.
+``signoff run signoff/core.toml -j 2`` ends in SIGNOFF PASS (Magic and
+KLayout DRC clean, netgen LVS matched with no property errors).
+
+The cell's row in the core configuration reads the on-resistance of S1, S2,
+S4 and the bottom-plate group gates at vdd/2, the input common mode, with
+5 mV across each closed gate (``bench/switch_ron.sp``). Figures in kOhm, from
+``signoff sim signoff/core.toml switch_ron --corner C``, with ``--schematic``
+for the schematic:
+
+=====================================  =====  =====  ======  =====
+Figure                                 tt     ss     ss_hot  ff
+=====================================  =====  =====  ======  =====
+Largest at vdd/2, extracted (row)      0.803  8.17   3.12    0.291
+Largest at vdd/2, schematic            0.803  7.92   3.05    0.292
+S1 peak over vdd/2 +-0.125 V, extr.    1.81   29.5   4.91    0.461
+S1 peak over vdd/2 +-0.125 V, schem.   1.81   28.8   4.84    0.465
+=====================================  =====  =====  ======  =====
+
+The four switches give the same figure at vdd/2, because they have the same
+size. The extraction has no wire resistance, and its devices are single
+fingers of 5 um. The kit's models do not give two 5 um fingers the current of
+one w = 10 nf = 2 device (the nfet alone at ss, 0 C and 0.81 V: 8.4 against
+5.7 kOhm), so schematic and extraction differ by 3 % at ss. The transmission gates have a narrow
+dead zone just above vdd/2 at ss, 0 C, where both devices are near threshold.
+S1 and the group gates reach 29.5 kOhm at about vdd/2 + 0.1 V there, which
+the 1 V step at gain 4 (vdd/2 +-0.125 V at the inputs) passes through. The
+row is held at vdd/2 as the architecture sizes these switches, and the peak
+is printed without a limit (``ron_s1_swing_gain4_kohm``). With 2 pF it is a
+time constant of 59 ns against a sampling phase of about 4.9 us. The
+gainstage configuration's switch row, now on the extracted cell, gives 0.832,
+8.31, 3.31 and 0.319 kOhm (tt, ss, ss_hot, ff), unchanged, because its
+largest figure is the CMFB path.
+
+With gs_switch extracted in the gainstage configuration, the settle rows move
+as below (``signoff sim signoff/gainstage.toml settle --corner C --samples 0
+-j 2``, the schematic columns from the same command before the layout key was
+added).
+
+=========================================  ==========  ==========  ==========  ==========
+Figure                                     tt, schem.  tt, extr.   ss_hot,     ss_hot,
+                                                                   schem.      extr.
+=========================================  ==========  ==========  ==========  ==========
+Settling of the 1 V step, gain 4 (us)      2.808       2.860       3.341       3.397
+Step gain error, gain 4 (%)                -0.146      -0.117      -0.361      -0.334
+Least folding current, gain 4 (%)          43.1        45.2        49.2        50.2
+Settling with iref 0.9 uA (us)             3.105       3.163       3.674       3.736
+PPG setting, settling (us)                 1.470       1.504       1.764       1.801
+PPG setting, settling, iref 1.215 uA (us)  1.624       1.662       1.936       1.976
+PPG setting, least folding current (%)     32.7        35.4        39.0        40.7
+Gains 1 and 2, settling (us)               1.52, 1.95  1.56, 2.00  1.77, 2.30  1.80, 2.35
+Gain 8, settling (us)                      4.906       4.978       5.733       5.807
+=========================================  ==========  ==========  ==========  ==========
+
+The extraction adds about 5 fF of wiring to each summing node (topp 5.14 fF,
+topn 4.90 fF) and 3.7 to 4.8 fF to each group top plate, and every settling
+time grows by 1.3 to 2.4 %. The PPG setting with the reference 10 % low keeps a
+margin of 24 ns against its 2 us at ss_hot.
+
+Failed attempts:
+
+- Magic and KLayout flagged the metal 1 minimum area (met1.6) on the dummies
+  of the large rows. The generator draws a gate contact below and above each
+  single-finger gate, and the dummy's tie to the tap covers the upper one only.
+  The tie now reaches down over the lower contact.
+- LVS found 12 floating gates, one in each two-finger device. For gates
+  shorter than 0.26 um the generator puts the contacts of alternate fingers
+  below and above the device, and ``place_row`` joins the upper contacts only.
+  The lower contact of the first finger is now brought round the outer side of
+  each device to the upper gate strap in metal 1.
+- The first extracted settle run at tt gave a step gain error of +0.077 %
+  against -0.146 % on the schematic, an output offset of about 2.2 mV. pr had
+  its column on the left and prb on the right, so the tracks that reach them
+  coupled pr into topp and the p-side top plates (0.21 fF against 0.11 fF at
+  topp) and prb into topn (0.25 fF against 0.15 fF), and S3's opening injected
+  unequal charge. With a pr and a prb column on each side the couplings agree
+  within 0.03 fF and the step gain error is -0.117 %.
+
+Not done: each pair of p and n tracks in a row is on two levels 0.6 um apart,
+which leaves topp with 0.24 fF more wiring than topn, mostly to vss. Shared
+levels would need a row procedure of their own. Settling at ss and ff and the
+stage, loop, offset and noise benches were not run with the extracted cell.

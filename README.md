@@ -153,7 +153,7 @@ model bench runs at tt, where its rows are. `make linearity` runs it at every
 corner and records the long records on the model in `doc/linearity.rst`.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
-(SIGNOFF PASS): Magic and KLayout DRC clean, netgen LVS matched, and three rows
+(SIGNOFF PASS): Magic and KLayout DRC clean, netgen LVS matched, and four rows
 on each cell alone with its extracted layout.
 
 | Row (core) | Limit | tt | ss | ss_hot | ff | Bench |
@@ -161,11 +161,13 @@ on each cell alone with its extracted layout.
 | gs_ota open-loop gain, phase 2 load | 70 dB | 73.9 | 74.7 | 74.6 | 73.1 | ota_open_loop |
 | gs_cmfb settled vctl error | -5 to 5 mV | -1.96 | -1.67 | -1.89 | -1.72 | cmfb_refresh |
 | gs_cmfb share of the error left after one refresh | 0.5 | 0.399 | 0.383 | 0.379 | 0.409 | cmfb_refresh |
+| gs_switch largest on-resistance of S1, S2, S4 and the bottom-plate group gates at vdd/2 | 10 kOhm | 0.803 | 8.17 | 3.12 | 0.291 | switch_ron |
 
 | Cell | Area | Picture |
 |---|---|---|
 | gs_ota | 12500 um2 | `doc/gs_ota_layout.png` |
 | gs_cmfb | 6249 um2 | `doc/gs_cmfb_layout.png` |
+| gs_switch | 1803 um2 | `doc/gs_switch_layout.png` |
 
 Crossings of supply, temperature, skewed process and passives, the 300-sample
 offset run and the wake-hold sweep are in `doc/crossings.rst`,
@@ -186,7 +188,7 @@ mode under mismatch.
 
 `make` builds the project's Python environment in `build/venv` (numpy, scipy,
 pytest and matplotlib, from `requirements.txt`), synthesises the sequencer with Yosys into
-a SPICE netlist of kit cells, and draws gs_ota and gs_cmfb with Magic into
+a SPICE netlist of kit cells, and draws gs_ota, gs_cmfb and gs_switch with Magic into
 `build/layout`.
 
 `make test` runs the pytest tests of the extractors in `gainstage/`, of the
@@ -244,7 +246,7 @@ failures included.
 | `tb/` | the sequencer's testbench and reset test, and their runner |
 | `rtl/` | the sequencer in SystemVerilog |
 | `flow/` | the Yosys script and the netlist writer for the synthesised sequencer, and the OpenROAD flow's configuration, constraints and script |
-| `layout/` | the Magic script that draws gs_ota and gs_cmfb, and the script of their pictures |
+| `layout/` | the Magic scripts that draw gs_ota, gs_cmfb and gs_switch, their shared procedures, and the script of their pictures |
 | `tools/` | the sweeps outside CI, the datasheet's plots and the configuration of the extra corners |
 | `gainstage/` | Python extractors called by the benches, and the model bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -111,18 +111,4 @@ xefp2 enf gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0
 xefbn enfb enf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xefbp enfb enf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire-load estimates
-cw_pdb pdb vss 2f
-cw_a1 a1 vss 2f
-cw_a2 a2 vss 2f
-cw_r0 r0 vss 2f
-cw_prn prn vss 2f
-cw_d1 d1 vss 2f
-cw_a1d a1d vss 2f
-cw_psn psn vss 2f
-cw_p2 p2 vss 2f
-cw_pan pan vss 2f
-cw_pax pax vss 2f
-cw_c1i c1i vss 2f
-
 .ends gs_phase

@@ -1363,3 +1363,111 @@ gs_ota and gs_cmfb extracted, ``signoff run signoff/gainstage.toml``). It was
 bandwidth over which the OTA's noise is integrated. The three attempts of
 "Noise of the folding and load devices" show it out of reach within the
 headroom of the output stacks at ss_hot.
+
+gs_phase layout
+---------------
+
+gs_phase is drawn as logic by its own Magic script. Each gate's nfets sit side
+by side in an nfet row with a p+ tap strip above, and its pfets in the next row,
+in an n-well with an n+ tap strip. No diffusion is shared, each device is one
+finger of its schematic size, and the four l = 10 um pull-downs of d1 stay four
+devices in series. From the bottom up the rows hold the gain decoder, the d1
+pull-downs (two rows), the input gates (pdb, a1, a2, r0, p2, c1i, d1 and a1d),
+the drivers of c1 and c2, the drivers of pr and ps, and at the top the drivers
+of pa and pab with their starved ramps.
+
+Each row has a metal2 track for every source and drain net below the devices
+and one for every gate net above them, as in the shared row procedure, with a
+length for each device. A net that leaves its row, or has both kinds of track in
+one row, gets a metal3 column. Nets whose rows do not overlap share a column,
+and each net takes the free column nearest its devices. pa and pab keep the
+columns beside theirs empty, so the cell is four columns wider than its busiest
+row needs.
+
+=============================================================  =====  ======
+Pins                                                           Edge   Layer
+=============================================================  =====  ======
+ps psb pa pab pr prb c1 c1b c2 c2b enb enbb enc encb enf enfb  north  metal3
+phi1 phi2 pd cfrst gain1 gain0 vbp vbn                         west   metal2
+vdd vss                                                        south  metal3
+=============================================================  =====  ======
+
+The outputs face gs_switch and gs_cmfb. Each input is labelled on the gate
+track of the first row that uses it. The cell is 32.3 um wide and 137.4 um high
+(4436 um2) and passes Magic's and KLayout's DRC and netgen's LVS with no
+property errors (``signoff run signoff/core.toml --only drc,lvs``). A fill
+keep-out covers the whole cell in ``build/layout/gs_phase_keepout.gds``.
+
+The row on the cell alone (phase_edges bench) drives phi1 and phi2 at 100 kHz
+with 50 ns gaps, releases pd at 1 us and cfrst after the second phi1 rise, holds
+gain 4, makes vbp and vbn from kit diodes as the OTA bench does, and loads each
+output with kit devices of the sizes that it drives in gs_switch and gs_cmfb.
+Both figures are taken at the end of the second phase 1. A gate within 10 % of
+vdd of its off rail leaves every device of its switch off for any plate voltage,
+so both figures are lower bounds and both floors are 0 ns. pa rise (10 to 90 %)
+is printed only. Figures in ns, schematic (``signoff sim signoff/core.toml
+phase_edges --schematic -j 2``) against extracted (the same without
+``--schematic``):
+
+==================  ============  ============  ============  ============
+Figure              tt            ss            ss_hot        ff
+==================  ============  ============  ============  ============
+S1 off to S2 on     51.6 / 33.6   46.6 / 22.2   47.9 / 22.6   55.0 / 38.6
+S3 off to S1        3.7 / 15.8    6.0 / 27.1    6.1 / 26.7    2.6 / 10.8
+ps after pr         4.3 / 17.1    6.8 / 28.8    6.9 / 28.5    3.1 / 11.9
+pa rise             137 / 194     110 / 156     149 / 210     167 / 237
+==================  ============  ============  ============  ============
+
+The wiring of d1 (8.4 fF extracted, where the schematic carried a 2 fF
+estimate) slows its weak pull-down, so ps falls 12 to 29 ns after pr instead of
+3 to 7 ns. This is longer than the 10 ns that the architecture gives, but S1 is
+off 22 ns before S2 can conduct at ss.
+
+With gs_phase extracted in the stage (``signoff sim signoff/gainstage.toml
+settle --samples 0 -j 2`` at tt and ss_hot), the slower S2 ramps add 40 to
+80 ns to every settling time and raise the least folding current. Before is
+gs_phase from its schematic, at ss_hot from the results tables of the project
+overview:
+
+==================================  ===============  ===============
+Figure (us, %)                      tt               ss_hot
+==================================  ===============  ===============
+settle_us, gain 4                   2.808 / 2.861    3.34 / 3.411
+fold_min_pct, gain 4                43.1 / 46.3      49.2 / 50.4
+settle_us, iref 0.9 uA              3.105 / 3.160    3.67 / 3.747
+settle_us, PPG setting              1.470 / 1.509    1.76 / 1.817
+settle_us, PPG, iref 1.215 uA       1.624 / 1.663    1.94 / 1.9905
+fold_min_pct, PPG setting           32.7 / 38.8      39.0 / 42.2
+settle_us, gains 1 and 2            1.519, 1.954 /   1.77, 2.30 /
+                                    1.535, 1.994     1.795, 2.360
+settle_us, gain 8                   4.906 / 4.965    5.73 / 5.802
+==================================  ===============  ===============
+
+The PPG setting with the reference 10 % low keeps 9.5 ns of its 2 us at
+ss_hot. Three drawings came before this one:
+
+- The first had the decoder at the top, every input on a metal3 column from
+  the lower edge, and the c1 and c2 drivers in the pa rows. It passed DRC and
+  LVS at once, but its wiring put 19 fF on d1 and 12.6 fF on pa, so ps fell 17
+  to 41 ns after pr and pa rose in 272 to 401 ns. a1d moved into the input rows
+  so that d1 stays in two rows, d1 went next to the rails in the track order,
+  and each column went near its devices: 11.5 fF on d1, 6.9 fF on pa.
+- Empty columns beside d1 took its column away from its devices and raised d1
+  to 18.6 fF, so only pa and pab have them.
+- With pa at 6.9 fF and pab at 10.1 fF the PPG setting with the reference
+  10 % low settled in 2.012 us at ss_hot, against 2 us. Grounded capacitors on
+  the schematic showed why: 6.6 fF on pa alone added 2 ns and 10 fF on pab
+  alone 24 ns, but both together 99 ns, because S2 closes late only when both
+  of its gates are late. The vbp and vbn columns also ran the height of the
+  cell beside a1 (4.1 fF to each) and pax, so every phase edge kicked the
+  OTA's bias. The inputs now enter on their gate tracks at the western edge,
+  vbp and vbn last in their rows beside r0, which is static, and the c1 and c2
+  drivers have rows of their own, so the pa and pab rows are short. pa has
+  4.8 fF, pab 5.5 fF, and vbp and vbn under 0.5 fF to any switching net.
+
+The schematic is unchanged apart from its wire-load estimates. The pa and pab
+ramps were not retuned for the extracted load, nor was the d1 pull-down
+shortened to bring ps back to about 10 ns, since both would change the long
+devices. The settle bench ran at tt and ss_hot only, and the stage, loop, thd,
+offset, noise, levels and model benches and the mismatch rows were not rerun
+with gs_phase extracted.

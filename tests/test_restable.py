@@ -11,7 +11,7 @@ from restable import limit_text, netlist_source, table  # noqa: E402
 
 def test_drawn_cells_are_named_extracted():
     assert netlist_source("signoff/gainstage.toml") == \
-        "runs with gs_ota and gs_cmfb extracted and the other blocks schematic"
+        "runs with gs_ota, gs_cmfb and gs_phase extracted and the other blocks schematic"
 
 
 def test_configuration_without_layouts_is_schematic(tmp_path):

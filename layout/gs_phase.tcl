@@ -55,13 +55,13 @@ set rows {
         {psb psn vdd 2 0.5} {ps psb vdd 2 0.5}}}
     {amplify_p pfet vdd {
         {pan p2 vdd 0.42 0.5} {pan r0 vdd 0.42 0.5}
-        {pa pan pas 0.42 0.5} {pas vbp vdd 0.42 8} {pax pan vdd 0.42 0.5}
+        {pa pan pas 0.42 0.5} {pas vbp vdd 0.42 4} {pax pan vdd 0.42 0.5}
         {pab pax vdd 2 0.5}}
         {pan pax pas vdd pa pab} {p2 pan pax r0 vbp}}
     {amplify_n nfet vss {
         {pan p2 pans 0.42 0.5} {pans r0 vss 0.42 0.5}
         {pa pan vss 1 0.5} {pax pan vss 0.42 0.5}
-        {pab pax pabs 0.42 0.5} {pabs vbn vss 0.42 4}}
+        {pab pax pabs 0.42 0.5} {pabs vbn vss 0.42 2}}
         {pans pan pax pabs vss pa pab} {p2 pan pax r0 vbn}}
 }
 

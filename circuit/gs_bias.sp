@@ -78,17 +78,4 @@ xr3 l3 vcmi vss sky130_fd_pr__res_high_po w=0.35 l=96
 xr2 vcmi l1 vss sky130_fd_pr__res_high_po w=0.35 l=96
 xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.35 l=96
 
-* wire-load estimates
-cw_pdb pdb vss 2f
-cw_pa pa vss 1f
-cw_pc pc vss 1f
-cw_pe pe vss 1f
-cw_nmir nmir vss 2f
-cw_nb nb vss 1f
-cw_rtc rtc vss 1f
-cw_rtail rtail vss 1f
-cw_rfold rfold vss 1f
-cw_rload rload vss 1f
-cw_ltop ltop vss 2f
-
 .ends gs_bias

@@ -1363,3 +1363,149 @@ gs_ota and gs_cmfb extracted, ``signoff run signoff/gainstage.toml``). It was
 bandwidth over which the OTA's noise is integrated. The three attempts of
 "Noise of the folding and load devices" show it out of reach within the
 headroom of the output stacks at ss_hot.
+
+Layout of gs_bias
+-----------------
+
+gs_bias is drawn by ``layout/gs_bias.tcl`` on the procedures of
+``layout/lib.tcl``, from the kit's MOS and res_high_po generators, with every
+device size of the schematic. Each row is written as a pattern of letters, one
+letter a unit, so that a finger is turned into a dummy, or a dummy into a
+finger, by changing one letter. The rows, from the bottom up:
+
+============ ========================================= ==========================================
+Row          Devices                                   Arrangement
+============ ========================================= ==========================================
+ladder       the twenty cm ladder segments             side by side along x, a dummy at each end
+nb           vbnc diode, 0.7/20                        alone
+nswitch      n-side power-down switches and clamps     tracks below the devices
+master       master diode (4 of 2.5/10) and its        ``- R R P B R R -``, the copies in the
+             copies into the vbp and vbpc references   middle
+fold         vbn reference and the replica's folding   ``- F Q -``
+             finger, 5/10
+ncas         their cascodes, 6.75/1 and 4.5/1          ``= f q -``
+input        replica input, 10/1                       own well on rtail, tapped above and below
+cascode      cascodes on vbpc of the vbp fingers       ``- a c e k t l =``, in the order of the row
+                                                       above
+mirror       vbp fingers, 1.25/5: the vbp diode A,     ``- A C E C T C L L -``
+             the vbn reference C, the vbnc feed E,
+             the replica's tail T and load L
+pb           vbpc diode, 0.84/15                       alone
+pswitch      p-side switches, clamps, ladder switch    tracks below the devices
+============ ========================================= ==========================================
+
+The replica sits in the rows of the devices it copies: its folding finger
+beside the vbn reference, its cascodes in the cascode rows, and its tail and
+load fingers among the vbp fingers. The ladder's segments are one instance of
+the res_high_po_0p35 generator (w 0.35, l 96, 22 bars at its own pitch of
+0.83 um) turned to run along x. Metal1 joins the segments' ends in turn, so
+that vcmi, vcmo and the top of the ladder come out at the west end. The two
+dummy bars and the vss end of the first segment go to the p+ ring around the
+ladder. Every port is labelled on its metal3 spine in the top cell, and the
+fill keep-out covers the rows and the ladder (``build/layout/gs_bias_keepout.gds``).
+
+The cell is 127.8 um by 112.2 um (``gs_bias.area_um2`` = 14336) and its
+extracted wiring is 681 fF, of which 78 fF is on iref and 40 to 68 fF on each
+bias line. The ladder's length sets the width, and the long master and
+folding fingers most of the height. Its schematic lost its wire-load
+estimates, and signoff/gainstage.toml simulates the extracted layout.
+
+Magic extracts each segment as ``sky130_fd_pr__res_high_po_0p35 l=96``, which
+the kit defines as ``sky130_fd_pr__res_high_po`` with w = 0.35 and the same l,
+so the extracted ladder simulates the schematic's model and size. netgen merges
+the series segments between taps (10, 8 and 2 of them) in both netlists and
+matches them. One segment alone in ngspice 45 (``.noise`` at 1 kHz and 27 C,
+a deck outside the project) makes 39.52 nV/sqrt(Hz), the thermal noise of an
+ideal resistor of its 94.24 kOhm. The kit's ``isnoisy=0`` on the segment's models is an unknown
+parameter to ngspice, which ignores it.
+
+The cell's rows in signoff/core.toml come from ``bench/bias_mirror.sp``,
+which feeds 1 uA into iref and mirrors the cell's lines into one tail finger of gs_ota (1.25/5 under a 2.5/1 cascode on vbp and vbpc,
+its drain held at the replica's tail node, which is the OTA's at rest) and one
+folding finger (5/10 under a 9/1 cascode on vbn and vbnc, its drain at vdd/2).
+Their currents are compared with iref/4 and 3 iref/4. It then raises pd and
+reads each bias line against its clamp rail, and the ladder's middle tap
+against vss. From ``signoff run signoff/core.toml -j 2`` (extracted; the
+schematic gives the same figures to five digits):
+
+=========================  ===========  ========  ========  ========  ========
+Row                        Limit        tt        ss        ss_hot    ff
+=========================  ===========  ========  ========  ========  ========
+Tail copy error (%)        -2 to 2      0.258     -0.887    -0.223    1.276
+Folding copy error (%)     -2 to 2      0.178     -0.998    -0.319    1.235
+vdd - vbp, pd (mV)         -5 to 5      2.1e-5    2.4e-5    3.6e-5    3.2e-5
+vdd - vbpc, pd (mV)        -5 to 5      2.1e-5    2.4e-5    3.6e-5    3.2e-5
+vdd - vctl0, pd (mV)       -5 to 5      2.0e-5    2.4e-5    3.8e-5    3.3e-5
+vbn, pd (mV)               -5 to 5      1.0e-5    9.6e-6    1.4e-5    1.3e-5
+vbnc, pd (mV)              -5 to 5      5.0e-6    4.8e-6    6.9e-6    6.3e-6
+vcmo, pd (mV)              -5 to 5      0.0020    0.0018    0.0022    0.0028
+=========================  ===========  ========  ========  ========  ========
+
+The cell draws 3.18 uA from vdd at tt (2.98 to 3.41 uA over the corners), of
+which about 1 uA is the ladder, and 0.02 to 0.03 nA in power-down with iref
+still flowing through the master diode. The bench lists its power-down
+figures in ``as_printed``, since they lie far under their limits.
+
+With gs_bias extracted in every bench of signoff/gainstage.toml, the settle
+and stage benches were run at tt (``signoff sim signoff/gainstage.toml settle
+--corner tt --samples 0 -j 2``, the same for the stage bench, and both on the
+commit before the drawing). Settling times, gains, the active current and the
+wake-up times moved by 0.1 % or less. The figures that moved more, every one
+inside its row:
+
+=============================================  ===========  ==========
+Figure at tt                                   Schematic    Extracted
+=============================================  ===========  ==========
+fold_min_pct, gain 4                           43.13        43.00
+fold_min_pct, gain 4, iref 0.9 uA              42.74        42.50
+fold_min_pct, gain 8                           62.96        63.70
+fold_min_pct, PPG setting                      32.71        32.63
+wake_vod_pct                                   0.0030       0.00038
+wake_vocm_mv                                   3.18         3.55
+vocm_half_mv                                   1.761        1.768
+wake_vod_pct, PPG setting                      0.00045      0.00068
+wake_vocm_mv, PPG setting                      3.10         3.23
+vocm_half_mv, PPG setting                      4.591        4.581
+gain_change_pct                                0.0028       0.00085
+ipd_na                                         1.88         1.83
+=============================================  ===========  ==========
+
+The model bench at tt gives gbw_mhz 2.5676 and slew_v_per_us 1.7169,
+against 2.5676 and 1.7149 with the schematic.
+
+The planted faults on gs_bias now patch both the schematic and the layout
+script, and their entries build the layout, since no bench simulates the
+schematic of a drawn cell. ``fold_two_fingers`` turns the third vbn reference
+finger of the mirror row and its 1.25/1 cascode finger into dummies, and
+``vbp_two_fingers`` turns the dummy beside the vbp diode, at the west end of
+the mirror row, into a second finger. Both patched copies pass DRC and LVS
+(``signoff run signoff/core.toml --only drc,lvs -j 2``). At tt:
+
+==============  ==========  ==================  ==================
+Figure at tt    Unpatched   fold_two_fingers    vbp_two_fingers
+==============  ==========  ==================  ==================
+settle_us       2.8076      2.8098              5.3995, fails
+fold_min_pct    43.00       5.68, fails         41.16
+gbw_mhz         2.5676      2.5710              1.3090
+slew_v_per_us   1.7169      1.7257              0.9311
+==============  ==========  ==================  ==================
+
+Three attempts failed on the way:
+
+- The first LVS refused the schematic's wire-load capacitors as ideal
+  elements. They were removed, as the extraction now gives the wiring.
+- The vbp fault was first drawn as the diode's unit with two fingers. In a
+  row whose tracks lie below the devices, ``place_row`` jogs every inner
+  source or drain contact 0.45 um to the east and down, across the lower gate
+  contact of the next finger. The shared drain therefore shorted pa to vbp,
+  and LVS found 21 nets against the schematic's 22. The diode now sits at the end of its row with one finger, and the fault turns
+  its neighbouring dummy into a finger. Units of several fingers are kept out
+  of such rows.
+- The bench first held the tail finger's drain at vdd/10 + 0.55 V (0.73 V at
+  tt), 0.37 V under the OTA's tail node, which the replica puts at 1.10 V. It
+  now follows the replica's tail node.
+
+Not done: mismatch samples of the bias row (the rows are nominal), gradients
+across the rows (the interdigitation is judged by position only), the stage
+bench at ss, ss_hot and ff with gs_bias extracted, and the settle bench at
+corners other than tt. The cell has no LEF yet.

@@ -1,4 +1,4 @@
-# Generates doc/gs_ota_layout.png and doc/gs_cmfb_layout.png from the GDS in
+# Generates doc/CELL_layout.png for each drawn cell from the GDS in
 # build/layout. Run from the project root: klayout -zz -r layout/snapshot.py
 import os
 
@@ -7,7 +7,7 @@ import pya
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 width = 1200
 
-for cell in ("gs_ota", "gs_cmfb"):
+for cell in ("gs_ota", "gs_cmfb", "gs_bias"):
     view = pya.LayoutView()
     view.load_layout(f"build/layout/{cell}.gds", 0)
     view.load_layer_props(layers)

@@ -1796,3 +1796,37 @@ Not done: mismatch samples of the bias row (the rows are nominal), gradients
 across the rows (the interdigitation is judged by position only), the stage
 bench at ss, ss_hot and ff with gs_bias extracted, and the settle bench at
 corners other than tt. The cell has no LEF yet.
+
+PPG setting's settling with every leaf drawn
+--------------------------------------------
+
+Each drawn leaf added to the settling of the PPG setting with the reference
+10 % low at ss_hot, the row with the least room (1.936 us against 2 us with the
+four leaves schematic): gs_caps about 35 ns (its summing-node parasitic), gs_switch
+40 ns and gs_phase 55 ns, whose wiring on pa and pab slowed the starved S2 gate
+ramps from about 140 to about 200 ns (10 to 90 % at tt). With gs_caps,
+gs_switch and gs_phase extracted it settled in 2.069 us and missed the row.
+
+The ramps' starving devices (xpar, a 0.42 um pfet on vbp, and xpabr, a 0.42 um
+nfet on vbn) were shortened, with the layout script and the schematic changed
+together. Each trial ran ``signoff sim signoff/gainstage.toml settle`` at
+ss_hot for the PPG setting (reference 1.215 and 1.35 uA) and at ss, ff and
+ss_hot for gains 1 and 2 at 100 kS/s, whose folding current the ramps were
+made slow for:
+
+==============  =====================  ================  =============================
+xpar / xpabr    PPG, 1.215 uA, ss_hot  PPG, 1.35 uA      Least folding current,
+length (um)     (us)                   (us)              gains 1 and 2 (%)
+==============  =====================  ================  =============================
+8 / 4           2.069                  1.887             39.1 (ff, gain 2)
+5 / 2.5         1.993                  1.818             31.5 (ss, gain 1)
+4 / 2           1.966                  1.794             26.5 (ss, gain 1)
+3 / 1.5         1.935                  1.766             18.6 (ss, gain 1), missed
+==============  =====================  ================  =============================
+
+4 and 2 um were taken. The ramps now rise in 90 to 125 ns (10 to 90 %,
+phase_edges bench, extracted), and with gs_bias drawn too the PPG setting with
+the reference 10 % low settles in 1.967 us at ss_hot. A higher PPG reference
+would buy more, but the gain at the 1 V step at ss_hot (-0.44 % against
+-0.5 %) falls with the current, as the review of the modes plan found, so the
+reference stays at 1.35 uA.

@@ -6,7 +6,7 @@ import os
 import pya
 
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-width = 1200
+size = 1200
 
 drawn = sorted(os.path.basename(path)[:-4] for path in glob.glob("build/layout/gs_*.gds")
                if not path.endswith("_keepout.gds"))
@@ -19,5 +19,5 @@ for cell in os.environ.get("CELLS", " ".join(drawn)).split():
     view.set_config("grid-visible", "false")
     box = view.active_cellview().cell.dbbox().enlarged(2, 2)
     view.zoom_box(box)
-    height = min(1200, round(width * box.height() / box.width()))
-    view.save_image(f"doc/{cell}_layout.png", width, height)
+    scale = size / max(box.width(), box.height())
+    view.save_image(f"doc/{cell}_layout.png", round(box.width() * scale), round(box.height() * scale))

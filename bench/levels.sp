@@ -1,6 +1,10 @@
 gs_stage gain at each setting: six dc levels spanning +-0.6 v of differential output
 .include ../circuit/gs_stage.sp
 
+* klu, about a fifth faster here than the default sparse solver with the same figures;
+* the noise deck keeps sparse, since klu breaks .noise
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 * reference current, a parameter for the faster settings

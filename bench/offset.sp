@@ -1,6 +1,10 @@
 gs_stage input offset: zero input, one conversion after two reset periods
 .include ../circuit/gs_stage.sp
 
+* klu, about a fifth faster here than the default sparse solver with the same figures;
+* the noise deck keeps sparse, since klu breaks .noise
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 .param iref=1u

@@ -1,6 +1,10 @@
 gs_sequencer gate netlist alone: two wake-ups at one reset hold and phi1 edge
 .include ../build/rtl/gs_sequencer.sp
 
+* klu, about a fifth faster here than the default sparse solver with the same figures;
+* the noise deck keeps sparse, since klu breaks .noise
+.option klu
+
 * phi1 edge and reset hold in periods, one pair a run
 .param edge=2n
 .param hold=1

@@ -1,6 +1,10 @@
 gs_stage settling: 1 v differential step, the sixth phase 2 held for two periods or 20 us
 .include ../circuit/gs_stage.sp
 
+* klu, about a fifth faster here than the default sparse solver with the same figures;
+* the noise deck keeps sparse, since klu breaks .noise
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 * reference current, a parameter for runs across its tolerance

@@ -2,6 +2,10 @@ gs_stage with its sequencer: sleep, wake, burst, short sleep, wake, dc levels
 .include ../circuit/gs_stage.sp
 .include ../build/rtl/gs_sequencer.sp
 
+* klu, about a fifth faster here than the default sparse solver with the same figures;
+* the noise deck keeps sparse, since klu breaks .noise
+.option klu
+
 * separate supplies for the macro, the sequencer and the reference
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}

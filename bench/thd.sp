@@ -1,6 +1,10 @@
 gs_stage distortion: 1.2 vpp differential output, 3 cycles in 64 conversions
 .include ../circuit/gs_stage.sp
 
+* klu, about a fifth faster here than the default sparse solver with the same figures;
+* the noise deck keeps sparse, since klu breaks .noise
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 .param iref=1u

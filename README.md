@@ -188,8 +188,8 @@ mode under mismatch.
 
 `make` builds the project's Python environment in `build/venv` (numpy, scipy,
 pytest and matplotlib, from `requirements.txt`), synthesises the sequencer with Yosys into
-a SPICE netlist of kit cells, and draws gs_ota, gs_cmfb and gs_switch with Magic into
-`build/layout`.
+a SPICE netlist of kit cells, and draws the six analog leaves (gs_ota, gs_cmfb,
+gs_caps, gs_switch, gs_bias and gs_phase) with Magic into `build/layout`.
 
 `make test` runs the pytest tests of the extractors in `gainstage/`, of the
 model bench, the sequencer bench's runner, the flow script and the sweep
@@ -200,8 +200,8 @@ applied to a copy, and checks that each one fails its row:
 
 | Fault | Slip | Must fail |
 |---|---|---|
-| `fold_two_fingers` | the vbn reference of gs_bias fed by two tail fingers instead of three | fold |
-| `vbp_two_fingers` | the vbp reference diode of gs_bias drawn with two fingers instead of one | settle |
+| `fold_two_fingers` | the vbn reference of gs_bias fed by two tail fingers instead of three, in its schematic and its layout script | fold |
+| `vbp_two_fingers` | the vbp reference diode of gs_bias drawn with two fingers instead of one, in its schematic and its layout script | settle |
 | `ready_early` | ready raised one edge before cfrst falls | seq_bench |
 | `coarse_clock_steps` | the sequencer deck without its 50 ps breakpoints across the phi1 edges | sequencer_count_hold1 |
 | `layout_tail_via` | a missing via on the tail connection in the layout script | LVS of the core |
@@ -246,7 +246,7 @@ failures included.
 | `tb/` | the sequencer's testbench and reset test, and their runner |
 | `rtl/` | the sequencer in SystemVerilog |
 | `flow/` | the Yosys script and the netlist writer for the synthesised sequencer, and the OpenROAD flow's configuration, constraints and script |
-| `layout/` | the Magic scripts that draw gs_ota, gs_cmfb and gs_switch, their shared procedures, and the script of their pictures |
+| `layout/` | one Magic script a leaf, their shared procedures in `lib.tcl`, and the script of their pictures |
 | `tools/` | the sweeps outside CI, the datasheet's plots and the configuration of the extra corners |
 | `gainstage/` | Python extractors called by the benches, and the model bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

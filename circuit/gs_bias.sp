@@ -57,7 +57,10 @@ xmrload2 rload vctl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=5 nf=1 ad=0.3625 a
 
 * cm ladder, 20 equal segments; vcmi two up from vss, vcmo at the middle
 xmlsw ltop pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr20 ltop l19 vss sky130_fd_pr__res_high_po w=0.35 l=96
+* trim above the top segment: vcmo sits about 2.9 mV below vdd/2, which offsets the common-mode
+* charge injected by the drawn phase drivers
+xr21 ltop ltrim vss sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr20 ltrim l19 vss sky130_fd_pr__res_high_po w=0.35 l=96
 xr19 l19 l18 vss sky130_fd_pr__res_high_po w=0.35 l=96
 xr18 l18 l17 vss sky130_fd_pr__res_high_po w=0.35 l=96
 xr17 l17 l16 vss sky130_fd_pr__res_high_po w=0.35 l=96

@@ -1830,3 +1830,38 @@ the reference 10 % low settles in 1.967 us at ss_hot. A higher PPG reference
 would buy more, but the gain at the 1 V step at ss_hot (-0.44 % against
 -0.5 %) falls with the current, as the review of the modes plan found, so the
 reference stays at 1.35 uA.
+
+Output common mode with every leaf drawn
+----------------------------------------
+
+The first clean-clone CI with every leaf drawn (commit 4032876) failed one row:
+the PPG setting's sampled output common mode was 6.81 mV at tt against 5 mV
+(``ppg_vocm_sampled``). Both sampled common-mode rows had moved up by 2.2 to
+3.1 mV at every corner against the run with four leaves schematic
+(gain 4: 4.04 / 1.10 / -0.89 / -0.10 mV, PPG setting: 6.81 / 1.68 / -1.21 /
+4.47 mV at tt / ss / ss_hot / ff).
+
+Stage runs of the PPG setting at tt (``signoff sim signoff/gainstage.toml
+stage --corner tt`` with every ``--at`` key) placed the cause in gs_phase: with
+gs_phase from its schematic (no wire loads) the figure was 4.53 mV, and with the
+S2 ramps back at 8 and 4 um it stayed at 6.74 mV. Lumped capacitors of the
+extracted size on the schematic's nets moved it by +0.44 mV (the CMFB clocks),
++0.62 mV (pr, ps and their inner nets), -0.21 mV (pa, pab and theirs) and
++0.02 mV (static nets), 0.87 mV together, so most of the shift comes from the
+couplings of the drawn cell rather than the load on each net.
+
+Attempts:
+
+1. The pfet at vctl in gs_cmfb, the knob of "Centring the output common mode",
+   moves ff about twice as far as tt. At 5 um the PPG setting stayed at
+   5.71 mV at tt; at 6 um it reached 4.62 mV while gain 4 fell to -4.88 mV at
+   ff. Neither was taken.
+2. A trim segment of the ladder's own resistor, 5.3 um long, between the
+   ladder's top and its switch lowers vcmo by a share of vdd (about 2.9 mV at
+   tt), the same at every corner because it tracks the ladder. Taken: the
+   sampled common mode is 1.16 / -1.34 / -3.17 / -3.29 mV at gain 4 and
+   3.95 / -0.80 / -3.31 / 1.27 mV for the PPG setting (stage bench, every
+   leaf extracted), at least 1.05 mV inside the row at every corner.
+
+gs_bias grew from 14336 to 14873 um2 for the trim segment and its wiring, and
+``signoff run signoff/core.toml`` passes with it.

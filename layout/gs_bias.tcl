@@ -107,6 +107,37 @@ proc draw_ladder {y0 taps} {
     return $yhigh
 }
 
+# trim segment between the ladder's top and its switch, above the ring: 5.3 um of the same
+# resistor lowers vcmo by about 2.9 mV, which offsets the common-mode charge that the drawn
+# phase drivers inject; it runs along x with its west contact over the ladder's top node
+set trim_length 5.3
+
+proc draw_trim {yhigh top} {
+    global trim_length
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        w 0.35 l $trim_length nx 1 guard 0]
+    set reach [expr {$trim_length / 2.0 + 1.0}]
+    set xw -49
+    set xc [expr {$xw + $reach}]
+    set xe [expr {$xc + $reach}]
+    set y [expr {$yhigh + 2.0}]
+    place $cell $xc $y 90
+
+    # ladder's top node up to the west contact on metal3, over the ring's vss track
+    set y20 [segment_y 0 $top]
+    cut2 $xw $y20
+    strap $xw $y20 $y
+    cut2 $xw $y
+    cut1 $xw $y
+
+    # east contact to the switch's track
+    set yt [expr {$y + 1.2}]
+    rect m1 [expr {$xe - 0.6}] [expr {$y - 0.125}] [expr {$xe + 0.6}] [expr {$yt + 0.16}]
+    cut1 $xe $yt
+    track ltop $yt $xe
+    return [expr {$yt + 1.0}]
+}
+
 proc draw_bias {} {
     global master master_units mirror mirror_units cascode cascode_units fold fold_units \
         ncas ncas_units tracks straps boxes ybase out
@@ -151,7 +182,7 @@ proc draw_bias {} {
     }
     dict set straps nb 0
 
-    set ybase [expr {[draw_ladder 0 {vcmi 2 vcmo 10 ltop 20}] + 0.75}]
+    set ybase [expr {[draw_trim [draw_ladder 0 {vcmi 2 vcmo 10 ltrim 20}] 20] + 0.75}]
 
     foreach row $rows {
         place_row {*}$row

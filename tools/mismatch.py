@@ -17,6 +17,10 @@ CONFIG = "signoff/gainstage.toml"
 LIMITS = "signoff/gainstage.limits.toml"
 DOC = "doc/mismatch.rst"
 
+# the stage bench at the specification's setting alone; its other rows' settings would add a run
+# folder to every sample
+STAGE_SETTING = ("gain=4", "hold=4", "iref=1u", "period=10u", "gain_after=4")
+
 OFFSET_FIGURES = {"offset_mv": "mV"}
 STAGE_FIGURES = {"gain": "V/V", "wake_vod_pct": "%", "wake_vocm_mv": "mV", "vocm_half_mv": "mV"}
 STAGE_OPTIONAL = {"gain_step": "V/V"}
@@ -75,8 +79,11 @@ def collect(out, bench, count, required, optional):
 
 
 def nominal(out, bench, corner):
-    folder = ROOT / out / "spec" / bench / corner
-    return printed_figures(folder) if folder.is_dir() else {}
+    """Figures of the run without mismatch at the corner, named by the corner and any settings."""
+    folders = [folder for folder in sorted((ROOT / out / "spec" / bench).glob(f"{corner}*"))
+               if folder.is_dir() and "_sample_" not in folder.name
+               and (folder.name == corner or folder.name.startswith(f"{corner}_"))]
+    return printed_figures(folders[0]) if len(folders) == 1 else {}
 
 
 def spread(samples):
@@ -103,7 +110,8 @@ def main(argv):
         ("offset", options.offset_samples, OFFSET_FIGURES, {}, "build/mismatch/offset",
          ["signoff", "sim", CONFIG, "offset", "--samples", str(options.offset_samples)]),
         ("stage", options.stage_samples, STAGE_FIGURES, STAGE_OPTIONAL, "build/mismatch/stage",
-         ["signoff", "sim", CONFIG, "stage", "--corner", "tt", "--samples", str(options.stage_samples)]),
+         ["signoff", "sim", CONFIG, "stage", "--corner", "tt", "--samples", str(options.stage_samples),
+          *[argument for setting in STAGE_SETTING for argument in ("--at", setting)]]),
     ]
 
     limits = rows_by_figure(LIMITS, CONFIG)
@@ -152,7 +160,7 @@ def main(argv):
         "",
         "Each sample is one fixed-seed draw of the kit's device mismatch, and sample N always uses seed N.",
         "The offset bench runs at tt, as its row does, and is referred to the input through the nominal",
-        "capacitor ratio. The stage bench runs at tt, and its nominal run without mismatch is given beside",
+        "capacitor ratio. The stage bench runs at tt and gain 4, and its nominal run without mismatch is given beside",
         "the spread. Sigma is the sample standard deviation. Outside counts the samples beyond the limit",
         "of the figure's row, where the row judges every sample rather than a statistic. A sample that",
         "failed, or left out a figure, is listed below and makes its row read failed.",

@@ -41,13 +41,16 @@ and the layout.
 ## Results
 
 The figures below come from `signoff run signoff/gainstage.toml` (run by
-`make test`) in a clean clone. In every bench gs_ota and gs_cmfb are their
-layouts, extracted with capacitance only, and the other blocks (gs_bias,
-gs_phase, gs_switch, gs_caps and the sequencer's cells) are their transistor
-schematics with estimated wire loads. signoff labels the rows "met on the
-schematic" because the configuration still holds schematic blocks. Corners are
-tt (1.8 V, 27 C), ss (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff (1.98 V,
-70 C), with the passives high at ss and ss_hot and low at ff.
+`make test`) in a clean clone. In every bench the six analog leaves (gs_ota,
+gs_cmfb, gs_caps, gs_switch, gs_bias and gs_phase) are their layouts,
+extracted with capacitance only. The wiring between the leaves is still the
+estimate in gs_stage's schematic, and the sequencer's cells are the kit's
+SPICE netlists, which is why signoff labels the stage bench's rows "met on the
+schematic". Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ss_hot (1.62 V,
+70 C) and ff (1.98 V, 70 C), with the passives high at ss and ss_hot and low
+at ff. The rows that moved when gs_caps, gs_switch, gs_bias and gs_phase were
+drawn are compared with the run before, which had those four as schematics
+with estimated wire loads, under "Schematic against extracted".
 
 | Row (specification) | Limit | tt | ss | ss_hot | ff | Bench |
 |---|---|---|---|---|---|---|

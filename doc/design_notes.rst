@@ -1865,3 +1865,44 @@ Attempts:
 
 gs_bias grew from 14336 to 14873 um2 for the trim segment and its wiring, and
 ``signoff run signoff/core.toml`` passes with it.
+
+CI time with every leaf drawn
+-----------------------------
+
+The first clean-clone CI with every leaf drawn (commit 4032876, 8 cores, empty
+HOME) took 1289 s, its spec phase 1183 s against 898 s before. Its runs added
+up to 153 CPU-minutes against 116.5: the stage bench's nine runs went from
+38.5 to 55.8 CPU-minutes (longest 411 s) and the settle bench's 118 runs from
+38.5 to 49.8, because the extracted leaves, gs_phase most, add nodes that
+switch every period. In both runs the drawn cells' configuration, core.toml,
+ran on two cores beside the models configuration instead of after it, as the
+Makefile now has it.
+
+ngspice 45 solves with Sparse 1.3 unless told otherwise. One settle run at tt
+took 24.0 s with it and 19.2 s with KLU, and one stage run 269 s and 221 s,
+with the same figures to five or more digits (the power-down current asleep at
+the operating point, a few pA, differed in the third). The transient decks
+(settle, stage, levels, offset, thd and sequencer_edges) now set ``.option
+klu``; the noise deck keeps Sparse, since KLU breaks ``.noise``. The planted
+sequencer fault was rebased on the deck's new lines.
+
+The second clean-clone CI (commit a11410e, with KLU and the ladder's trim)
+ended in SIGNOFF PASS on both configurations in 1069 s (spec phase 973 s,
+faults 58 s). CPU time and span of each bench, from the times of its run
+folders' files:
+
+=================  ====  =========  =====  =====  ===========
+Bench              Runs  CPU-min    Start  End    Longest (s)
+=================  ====  =========  =====  =====  ===========
+stage              9     43.9       0      579    340
+settle             118   39.3       0      757    35
+sequencer_edges    48    19.0       738    900    47
+levels             16    7.9        511    968    48
+offset             30    6.8        33     174    21
+thd                1     4.0        32     272    240
+model              1     3.0        171    348    178
+flow               1     1.1        174    240    66
+loop, noise,       10    0.4
+sequencer, switch
+Total                    125.5
+=================  ====  =========  =====  =====  ===========

@@ -218,18 +218,8 @@ proc logic_row {name type bulk units {sdorder {}} {gateorder {}}} {
         set wmax [expr {max($wmax, [lindex $unit 3])}]
     }
     set gpc [expr {$type eq "pfet" ? 0.32 : 0.275}]
-    set k [llength $sdnets]
-    set y {}
-    for {set j 0} {$j < $k} {incr j} {
-        dict set y [lindex $sdnets $j] [expr {$ybase + 0.5 + $j * $pitch}]
-    }
-    set yc [expr {$ybase + 0.5 + ($k - 1) * $pitch + 0.565 + $wmax / 2.0 + $gpc}]
-    set gy {}
-    set ygate [expr {$yc + $wmax / 2.0 + $gpc}]
-    for {set j 0} {$j < [llength $gatenets]} {incr j} {
-        dict set gy [lindex $gatenets $j] [expr {$ygate + 0.565 + $j * $pitch}]
-    }
-    set ytap [expr {$ygate + 0.565 + ([llength $gatenets] - 1) * $pitch + 0.7}]
+    lassign [tracks_below $ybase $sdnets $wmax $gpc] y yc
+    lassign [gate_tracks $yc $gatenets $wmax $gpc] gy ytap
 
     set xs {}
     set half [expr {[logic_width $units] / 2}]

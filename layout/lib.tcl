@@ -152,6 +152,28 @@ proc tap_strip {type y half} {
     return $xs
 }
 
+# source and drain tracks below a row from ybase up, and the centre line of its devices
+proc tracks_below {ybase sdnets wmax gpc} {
+    global pitch
+    set k [llength $sdnets]
+    set y {}
+    for {set j 0} {$j < $k} {incr j} {
+        dict set y [lindex $sdnets $j] [expr {$ybase + 0.5 + $j * $pitch}]
+    }
+    list $y [expr {$ybase + 0.5 + ($k - 1) * $pitch + 0.565 + $wmax / 2.0 + $gpc}]
+}
+
+# gate tracks above a row centred on yc, and the line of its tap strip
+proc gate_tracks {yc gatenets wmax gpc} {
+    global pitch
+    set gy {}
+    set ygate [expr {$yc + $wmax / 2.0 + $gpc}]
+    for {set j 0} {$j < [llength $gatenets]} {incr j} {
+        dict set gy [lindex $gatenets $j] [expr {$ygate + 0.565 + $j * $pitch}]
+    }
+    list $gy [expr {$ygate + 0.565 + ([llength $gatenets] - 1) * $pitch + 0.7}]
+}
+
 # a row of units {nf drain gate source w}, a dummy being {nf - - - w}, from
 # ybase up to its tap strip; source and drain tracks lie over the diffusion, or
 # below the row where the devices are too narrow to hold them; option
@@ -181,10 +203,7 @@ proc place_row {name type l units sdnets gatenets bulk {below 0} {options {}}} {
     set k [llength $sdnets]
     set y {}
     if {$below} {
-        for {set j 0} {$j < $k} {incr j} {
-            dict set y [lindex $sdnets $j] [expr {$ybase + 0.5 + $j * $pitch}]
-        }
-        set yc [expr {$ybase + 0.5 + ($k - 1) * $pitch + 0.565 + $wmax / 2.0 + $gpc}]
+        lassign [tracks_below $ybase $sdnets $wmax $gpc] y yc
     } else {
         # tracks close up to stay over the narrowest diffusion
         set p [expr {min($pitch, floor(($wmin - 0.26) / max(1, $k - 1) * 200) / 200)}]
@@ -193,12 +212,7 @@ proc place_row {name type l units sdnets gatenets bulk {below 0} {options {}}} {
             dict set y [lindex $sdnets $j] [expr {$yc + ($j - ($k - 1) / 2.0) * $p}]
         }
     }
-    set gy {}
-    set ygate [expr {$yc + $wmax / 2.0 + $gpc}]
-    for {set j 0} {$j < [llength $gatenets]} {incr j} {
-        dict set gy [lindex $gatenets $j] [expr {$ygate + 0.565 + $j * $pitch}]
-    }
-    set ytap [expr {$ygate + 0.565 + ([llength $gatenets] - 1) * $pitch + 0.7}]
+    lassign [gate_tracks $yc $gatenets $wmax $gpc] gy ytap
 
     set xs {}
     set half [expr {[row_width $l $units $gap] / 2}]

@@ -285,7 +285,7 @@ failures included.
 | Target | Runs | Writes |
 |---|---|---|
 | `make crossings` | settle, loop and switch at the crossings of supply, temperature, skewed process and passives | `doc/crossings.rst` |
-| `make mismatch` | 300 mismatch samples of offset and 30 of the stage bench at tt | `doc/mismatch.rst` |
+| `make mismatch` | 300 mismatch samples of offset and 30 of the stage bench at tt and gain 4 | `doc/mismatch.rst` |
 | `make wake-holds` | the stage bench with reset holds of 1 to 4 at every corner | `doc/wake_holds.rst` |
 | `make linearity` | the model bench at every corner, then a DC sweep and a 16384-sample spectrum on the model | `doc/linearity.rst` |
 | `make rates` | gain 4 at 50 and 25 kS/s with iref at 0.5 and 0.25 uA (settle, and stage where its deck takes the clock period), and the bias currents of the headroom deck, at every corner | `doc/rates.rst` |

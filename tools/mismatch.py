@@ -6,6 +6,7 @@ Writes doc/mismatch.rst. Exits non-zero when a sample failed or left a figure ou
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +57,20 @@ def printed_figures(folder):
                 except ValueError:
                     pass
     return figures
+
+
+def elsewhere(names, setting):
+    """Rows among names whose own settings differ from the pinned setting, so that signoff's
+    verdict on them at that setting says nothing of the row."""
+    with open(ROOT / CONFIG, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    pinned = dict(item.split("=", 1) for item in setting)
+    own = set()
+    for name in names:
+        at = rows.get(name, {}).get("at", {})
+        if any(key in pinned and str(value) != pinned[key] for key, value in at.items()):
+            own.add(name)
+    return own
 
 
 def collect(out, bench, count, required, optional):
@@ -126,7 +141,9 @@ def main(argv):
         values, failed = collect(out, bench, count, required, optional)
         for sample, reason in failed:
             problems.append((bench, str(sample), reason))
-        if status != 0 and not failed:
+        missed = [line.split()[1].rstrip(",") for line in verdicts if ", missed" in line]
+        foreign = elsewhere(missed, STAGE_SETTING) if bench == "stage" else set()
+        if status != 0 and not failed and not (missed and set(missed) <= foreign):
             problems.append((bench, "", f"signoff exited with {status}"))
 
         reference = nominal(out, bench, "tt")
@@ -148,7 +165,7 @@ def main(argv):
                          number(low), number(high), f"{size} of {count}", beyond,
                          "failed" if size < count else "complete"))
         sampled = any("samples" in row for name in required for row in limits.get(f"{bench}.{name}", []))
-        sections.append((bench, text, rows, verdicts, sampled))
+        sections.append((bench, text, rows, verdicts, sampled, sorted(foreign)))
 
     source = netlist_source(CONFIG)
 
@@ -167,7 +184,7 @@ def main(argv):
         "",
     ]
     titles = {"offset": "Input-referred offset", "stage": "Stage figures at tt"}
-    for bench, text, rows, verdicts, sampled in sections:
+    for bench, text, rows, verdicts, sampled, foreign in sections:
         title = titles[bench]
         lines += [title, "-" * len(title), "", f"``{text}``", ""]
         lines += table(["Figure", "Unit", "Limit", "Nominal", "Mean", "Sigma", "Min", "Max", "Samples",
@@ -176,6 +193,9 @@ def main(argv):
             judged = "the samples" if sampled else "the nominal run, because its rows have no samples"
             lines += ["", f"signoff judged its rows on {judged}:", ""]
             lines += [f"    {verdict}" for verdict in verdicts]
+        if foreign:
+            lines += ["", f"{', '.join(foreign)} belong to another setting and were judged here at the pinned one,",
+                      "where they do not apply; the sign-off run judges them at their own."]
         lines.append("")
     lines += ["Netlists", "--------", ""]
     lines += table(["Command", "Netlists as signoff reported them", "Exit"],
@@ -190,7 +210,7 @@ def main(argv):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
-    for bench, text, rows, _, _ in sections:
+    for bench, text, rows, _, _, _ in sections:
         for row in rows:
             print(f"{bench}.{row[0]}: mean {row[4]}, sigma {row[5]}, min {row[6]}, max {row[7]} {row[1]}"
                   f" ({row[8]} samples, nominal {row[3] or 'not run'}, limit {row[2] or 'none'},"

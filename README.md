@@ -241,10 +241,13 @@ wiring between the leaves is still an estimate in its schematic.
 
 Crossings of supply, temperature, skewed process and passives, the 300-sample
 offset run and the wake-hold sweep are in `doc/crossings.rst`,
-`doc/mismatch.rst` and `doc/wake_holds.rst`. Under mismatch the sampled output
-common mode spreads with a sigma of 10.0 mV about vdd/2 at tt (-21.5 to
-22.5 mV over 30 samples of `make mismatch`, extracted core), so the next stage
-should not rely on it within 5 mV; this stays open in `signoff/pending`.
+`doc/mismatch.rst` and `doc/wake_holds.rst`. The crossings (85 of 85 met) and
+the mismatch runs were rerun with every leaf drawn; the wake-hold sweep was
+not. Under mismatch the sampled output common mode spreads with a sigma of
+11.1 mV about vdd/2 at tt and gain 4 (-22.4 to 23.1 mV over 30 samples of
+`make mismatch`), so the next stage should not rely on it within 5 mV; this
+stays open in `signoff/pending`. The 300-sample offset has a sigma of
+1.91 mV.
 
 Every part of the specification is built, and `signoff run` ends in SIGNOFF
 PASS on both configurations (clean-clone CI, 1019 and 1082 s on 8 cores in two

@@ -249,9 +249,10 @@ not. Under mismatch the sampled output common mode spreads with a sigma of
 stays open in `signoff/pending`. The 300-sample offset has a sigma of
 1.91 mV.
 
-Every part of the specification is built, and `signoff run` ends in SIGNOFF
-PASS on both configurations (clean-clone CI, 1019 and 1082 s on 8 cores in two
-runs).
+Every part of the specification is built with every leaf drawn, and `signoff
+run` ends in SIGNOFF PASS on both configurations (clean-clone CI with an empty
+HOME on 8 cores, 1069 s on commit a11410e). The transient decks solve
+with KLU, which took about a fifth off each run.
 `signoff/pending`, which CI prints after every run, holds the noise stretch
 row, which three recorded attempts showed out of reach within the output
 headroom (`doc/design_notes.rst`), and the project's own item on the common

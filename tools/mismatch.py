@@ -194,8 +194,8 @@ def main(argv):
             lines += ["", f"signoff judged its rows on {judged}:", ""]
             lines += [f"    {verdict}" for verdict in verdicts]
         if foreign:
-            lines += ["", f"{', '.join(foreign)} belong to another setting and were judged here at the pinned one,",
-                      "where they do not apply; the sign-off run judges them at their own."]
+            lines += ["", "Rows of another setting, judged here at the pinned one where they do not apply (the",
+                      f"sign-off run judges them at their own): {', '.join(foreign)}."]
         lines.append("")
     lines += ["Netlists", "--------", ""]
     lines += table(["Command", "Netlists as signoff reported them", "Exit"],

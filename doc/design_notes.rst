@@ -1907,6 +1907,13 @@ sequencer, switch
 Total                    125.5
 =================  ====  =========  =====  =====  ===========
 
+A third clean-clone run, on commit 6610912 with the same circuits and benches
+and only documents and the mismatch tool changed, also ended in SIGNOFF PASS
+on both configurations, in 1180 s (spec phase 1078 s, faults 63 s). Its runs
+took 139 CPU-minutes for the same work, each bench about a tenth slower than
+in the run before, so the machine's speed alone moves the CI between about 18
+and 20 minutes. The margin under 20 minutes is therefore small.
+
 Sweeps with every leaf drawn
 ----------------------------
 

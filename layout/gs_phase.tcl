@@ -240,9 +240,7 @@ proc logic_row {name type bulk units {sdorder {}} {gateorder {}}} {
         }
 
         set yg [expr {$yc + $w / 2.0 + $gpc}]
-        set g [dict get $gy $gate]
-        rect m1 [expr {$xc - 0.13}] $yg [expr {$xc + 0.13}] [expr {$g + 0.18}]
-        cut1 $xc $g
+        gate_stub $xc $yg [dict get $gy $gate]
         dict lappend xs $gate $xc
     }
 

@@ -174,6 +174,12 @@ proc gate_tracks {yc gatenets wmax gpc} {
     list $gy [expr {$ygate + 0.565 + ([llength $gatenets] - 1) * $pitch + 0.7}]
 }
 
+# metal1 from a device's gate contact at yg up to its gate track at g
+proc gate_stub {xc yg g} {
+    rect m1 [expr {$xc - 0.13}] $yg [expr {$xc + 0.13}] [expr {$g + 0.18}]
+    cut1 $xc $g
+}
+
 # a row of units {nf drain gate source w}, a dummy being {nf - - - w}, from
 # ybase up to its tap strip; source and drain tracks lie over the diffusion, or
 # below the row where the devices are too narrow to hold them; option
@@ -257,9 +263,7 @@ proc place_row {name type l units sdnets gatenets bulk {below 0} {options {}}} {
         if {$nf > 1} {
             rect m1 [expr {$x0 + 0.165}] [expr {$yg - 0.115}] [expr {$x0 + $nf * $d - 0.165}] [expr {$yg + 0.115}]
         }
-        set g [dict get $gy $gate]
-        rect m1 [expr {$xc - 0.13}] $yg [expr {$xc + 0.13}] [expr {$g + 0.18}]
-        cut1 $xc $g
+        gate_stub $xc $yg [dict get $gy $gate]
         dict lappend xs $gate $xc
     }
 

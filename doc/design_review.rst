@@ -407,3 +407,9 @@ run outside CI and its results recorded.
      - minor
      - The flow's constraints time phi1 at 5 us, the PPG setting's period.
      - Now: ``slack_setup`` and ``slack_hold`` rows.
+   * - DS1
+     - The datasheet put the active current at iref 1.1 uA inside 20 uA, from
+       a run before four leaves were drawn.
+     - minor
+     - Its table names that run; the text says 1.1 uA exceeds 20 uA.
+     - Now: datasheet, "Reference current".
